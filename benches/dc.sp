@@ -1,0 +1,33 @@
+* dc: modulator on a DC input, sinc2 mean of the bitstream after wake-up
+
+.param vin_fs=0.25
+.param trelease=1u
+.param tstop={trelease + 296*tclk}
+
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/dsm.spice
+.include $ROOT/benches/include/macro_pins.sp
+
+vsupply vdd 0 {vdd}
+vbref_src vbref 0 {vdd}
+
+* power-down released after 1 us, edges of 1 ns through 50 Ohm
+vpd_src pd_s 0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
+rpd pd_s pd 50
+
+xdut vdd 0 inp inn vrefp vrefn ibias clk pd dout ready dsm
+cload_dout dout 0 10f
+cload_ready ready 0 10f
+
+.tran 1n {tstop}
+.save v(clk) v(dout) v(ready)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata dc.txt v(clk) v(dout) v(ready)
+.endc

@@ -1,0 +1,41 @@
+* wakeup: two power-down cycles with the sequencer co-simulated, supply current and common mode
+
+.param vin_fs=0
+.param tramp=1u
+.param trelease1=4u
+.param tpd2={trelease1 + 100*tclk}
+.param trelease2={tpd2 + 14*tclk}
+.param tstop={trelease2 + 34*tclk}
+
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/sequencer.spice
+.include $ROOT/spice/dsm.spice
+.include $ROOT/benches/include/macro_pins.sp
+
+* supply ramps with power-down held high
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vbref_src vbref 0 pwl(0 0 {tramp} {vdd})
+
+vpd_src pd_s 0 pwl(0 0 {tramp} {vdd} {trelease1} {vdd} {trelease1+1n} 0
++ {tpd2} 0 {tpd2+1n} {vdd} {trelease2} {vdd} {trelease2+1n} 0)
+rpd pd_s pd 50
+
+xdut vdd 0 inp inn vrefp vrefn ibias clk pd dout ready dsm
+cload_dout dout 0 10f
+cload_ready ready 0 10f
+
+.tran 1n {tstop}
+.save v(clk) v(pd) v(ready) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+
+.control
+run
+let isupply = -i(vsupply)
+let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
+let vcm = v(xdut.vcm)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wakeup.txt v(clk) v(pd) v(ready) isupply cm1 cm2 vcm
+.endc

@@ -1,0 +1,1 @@
+"""Measurements on ngspice wave files of the modulator benches."""
