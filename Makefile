@@ -39,6 +39,11 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(dir $@)$*.raw.spice > $@
 	rm -f $(dir $@)$*.raw.spice
 
+# leaf schematics from their generators
+.PHONY: schematics
+schematics:
+	python3 -m tools.schematics $(DRAWN)
+
 build/models/%.spice: tools/spice_header.py
 	@mkdir -p $(dir $@)
 	python3 tools/spice_header.py $* > $@

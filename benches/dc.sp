@@ -21,7 +21,7 @@ xdut vdd 0 inp inn vrefp vrefn ibias clk pd dout ready dsm
 cload_dout dout 0 10f
 cload_ready ready 0 10f
 
-.tran 1n {tstop}
+.tran 10n {tstop}
 .save v(clk) v(dout) v(ready)
 
 .control

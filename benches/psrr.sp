@@ -25,7 +25,7 @@ cload_dout dout 0 10f
 cload_ready ready 0 10f
 
 * data kept from a few clocks after READY on
-.tran 1n {tstop} {tsave}
+.tran 10n {tstop} {tsave}
 .save v(clk) v(dout) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n)
 
 .control

@@ -25,7 +25,7 @@ xdut vdd 0 inp inn vrefp vrefn ibias clk pd dout ready dsm
 cload_dout dout 0 10f
 cload_ready ready 0 10f
 
-.tran 1n {tstop}
+.tran 10n {tstop}
 .save v(clk) v(pd) v(ready) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 
 .control

@@ -55,9 +55,10 @@ def read_wrdata(path):
     for name, values in columns.items():
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{path}: column {name} holds non-finite values")
+    # ngspice repeats a time point at some breakpoints, so equal neighbours are allowed
     scale = columns[names[0]]
-    if np.iscomplexobj(scale) or np.any(np.diff(scale) <= 0):
-        raise MeasureError(f"{path}: scale {names[0]} is not strictly increasing")
+    if np.iscomplexobj(scale) or np.any(np.diff(scale) < 0) or scale[-1] <= scale[0]:
+        raise MeasureError(f"{path}: scale {names[0]} does not increase")
     return columns
 
 

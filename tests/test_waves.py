@@ -81,3 +81,12 @@ def test_clock_period_needs_edges():
     assert clock_period(np.array([0.0, 2.0, 4.0, 6.1])) == pytest.approx(2.0)
     with pytest.raises(MeasureError, match="too few"):
         clock_period(np.array([0.0, 1.0]))
+
+
+def test_repeated_time_point_is_read_and_falling_scale_fails(tmp_path):
+    path = tmp_path / "repeat.txt"
+    write_wrdata(path, {"time": [0.0, 1.0, 1.0, 2.0], "v(a)": [0.0, 0.5, 0.7, 1.0]})
+    assert read_wrdata(path)["v(a)"][2] == 0.7
+    write_wrdata(path, {"time": [0.0, 2.0, 1.0], "v(a)": [0.0, 0.5, 1.0]})
+    with pytest.raises(MeasureError, match="does not increase"):
+        read_wrdata(path)

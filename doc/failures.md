@@ -1,0 +1,37 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures are from schematic simulations in ngspice.
+
+## OTA, CMFB and bias
+
+**CMFB reference at 0 V.** The drain of the replica's PMOS cascode was left on a net of its own, so VREF sat at 0 V and the sinks were off. The drain now drives VREF.
+
+**Flicker over budget.** The first OTA1 gave 2.84e-11 V^2 of flicker from 200 Hz to 10 kHz at ff_hot against the 2.0e-11 line. The NMOS cascodes (10/0.5) contributed a large share, because the short input pair's low output resistance degenerates them only about five times. Cascodes at 30/1.5 and the pair at 200/0.5 brought it to 1.79e-11.
+
+**Input pair short of gm.** The low-Vt PMOS pair reached a gm/ID of only about 15 at 35 uA, below the 0.52 mS target. The tail was raised to about 75 uA and the top sources cut to about 17 uA, which keeps 110 uA in all.
+
+**OTA2 headroom.** Biased through OTA1's cascode diodes, OTA2 kept only 8 mV of sink margin at ff_hot and 11 mV of top-source margin at ss_cold. OTA2 now has cascode diodes sized for its own current.
+
+**Slow bias start-up.** The bias took 7 us to settle after PD fell, because VREF2 charged about 4 pF of sink gate at under 1 uA while PRE held the control nodes. The OTA2 replica was doubled and its VBP branch given three fingers, which settles every line within 4.6 us at ss_cold.
+
+**VCMI high at ss_cold.** VCMI reached 0.358 V at ss_cold against 0.30 +/- 0.05 V. The load resistor was shortened from 180 to 160 um.
+
+**Open-loop gain taken through Cs.** The first loop bench took the OTA gain from a closed-loop drive through Cs, where the feedforward through Ci put the crossing ratio at 0.49 instead of the feedback factor. The differential loop is now broken at the OTA inputs, which also gives the gain at the OTA's own pins.
+
+## Comparator
+
+**Latch loading the StrongARM unequally.** With the NAND latch wired straight onto the StrongARM outputs, its held state loaded the two sides differently, and every 1 mV decision went the same way (held at ss_cold, flipped at tt). Equal two-inverter buffers with a low-threshold first stage now sit between them.
+
+**Wrong 1 mV decisions at default tolerance.** At ngspice's default reltol of 1e-3 some 1 mV decisions came out wrong in the comparator bench. That bench runs at reltol 1e-5.
+
+## Clock generator
+
+**Internal nets shorted to outputs.** Internal nets named dpb and dnb were the outputs DPB and DNB, because SPICE names ignore case. The clock generator drew 326 uA in power-down with those outputs at 0.55 V. The internal nets were renamed.
+
+**PMOS leakage in power-down.** Logic pfet_01v8 at L = 0.15 leaks about 107 nA/um at ff_hot, which gave the clock generator 2.7 uA in power-down. Logic PMOS at L = 0.25 (about 10 pA/um) brought it to 41 nA.
+
+**Short delay chains.** Four stages at L = 1 gave 2.1 ns of phase delay and 3.2 ns of non-overlap at tt. Four stages at L = 1.6 and a four-stage margin chain at L = 1.5 give 5.0 ns and 9.4 ns.
+
+## Sequencer
+
+**Outputs unknown with PD high from time zero.** The flip-flops were set only on a PD edge, so with PD high from the start and no edge the outputs stayed unknown. PD now forces the outputs directly as well.
