@@ -18,7 +18,7 @@ SEQUENCER := build/wake_seq/wake_seq.vvp
 VIN ?= 0.25
 CORNER ?= tt
 
-.PHONY: all netlists models sequencer venv run sim test pytest signoff clean
+.PHONY: all netlists models sequencer venv run deck sim review-wakeup test pytest signoff clean
 all: netlists models sequencer venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
@@ -61,7 +61,7 @@ $(SEQUENCER): rtl/wake_seq.sv
 BENCH ?= dc
 PARAMS ?=
 RUNDIR ?= build/run/hand
-sim: venv models $(DRAWN:%=build/netlist/%.spice) $(wildcard $(SEQUENCER:%=rtl/wake_seq.sv))
+deck: venv models $(DRAWN:%=build/netlist/%.spice) $(wildcard $(SEQUENCER:%=rtl/wake_seq.sv))
 	@if [ -f rtl/wake_seq.sv ]; then $(MAKE) -s sequencer; fi
 	@mkdir -p $(RUNDIR)
 	{ echo "* $(BENCH) at $(CORNER), by hand"; \
@@ -70,8 +70,14 @@ sim: venv models $(DRAWN:%=build/netlist/%.spice) $(wildcard $(SEQUENCER:%=rtl/w
 	  python3 tools/inline_deck.py benches/$(BENCH).sp; \
 	  for param in $(PARAMS); do echo ".param $$param"; done; \
 	  echo ".end"; } > $(RUNDIR)/$(BENCH).sp
+
+sim: deck
 	cd $(RUNDIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b $(BENCH).sp > $(BENCH).log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' $(BENCH).log | tail -40; exit $$status
+
+# wake-up cases of the design review, by hand: PRE released with RST, and the CMFB reference 10 mV high
+review-wakeup: all
+	bash tools/review_wakeup.sh $(CORNER)
 
 # the modulator at typical on a DC input, with its sinc2 mean
 run: all

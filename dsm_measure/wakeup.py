@@ -24,6 +24,8 @@ def measure(columns, vdd, path="wakeup.txt"):
     supply = column(columns, "isupply", path)
     cm = [column(columns, "cm1", path), column(columns, "cm2", path)]
     vcm = column(columns, "vcm", path)
+    inputs = [column(columns, "in1", path), column(columns, "in2", path)]
+    vcmi = column(columns, "vcmi", path)
     threshold = vdd / 2
 
     # edges
@@ -51,6 +53,7 @@ def measure(columns, vdd, path="wakeup.txt"):
     # wake-up time and common mode at READY
     ready_us = np.max(readies - releases) * 1e6
     cm_error = max(np.max(np.abs(sample(t, node, readies) - VCM)) for node in cm)
+    input_cm_error = max(np.max(np.abs(sample(t, node, readies) - sample(t, vcmi, readies))) for node in inputs)
 
     vcm_excursion = 0.0
     for release, ready_time in zip(releases, readies):
@@ -81,6 +84,7 @@ def measure(columns, vdd, path="wakeup.txt"):
     figures = {
         "ready_us": ready_us,
         "cm_error_mv": cm_error * 1e3,
+        "input_cm_error_mv": input_cm_error * 1e3,
         "pd_ua": pd_current * 1e6,
         "active_uw": active_current * vdd * 1e6,
         "vcm_excursion_mv": vcm_excursion * 1e3,

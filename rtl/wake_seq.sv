@@ -9,14 +9,14 @@
 //   in  = {pd, clk}
 //   out = {ready, pre, rst}
 
-module wake_seq (
+module wake_seq #(
+    parameter int PRE_CLOCKS   = 16,
+    parameter int RST_CLOCKS   = 24,
+    parameter int READY_CLOCKS = 28
+) (
     input  logic [1:0] in,
     output logic [2:0] out
 );
-
-  localparam int PRE_CLOCKS = 16;
-  localparam int RST_CLOCKS = 24;
-  localparam int READY_CLOCKS = 28;
 
   logic clk, pd;
   logic gated_clk;

@@ -25,7 +25,7 @@ def step(level_times, t):
 
 
 def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -12e-3)),
-                 vcm_bumps=(-20e-3, 35e-3), active_clocks=64):
+                 vcm_bumps=(-20e-3, 35e-3), active_clocks=64, inputs_at_ready=((4e-3, -2e-3), (-9e-3, 6e-3))):
     """Two power-down cycles as the wakeup bench writes them."""
     release1 = 2.0e-6
     ready1 = release1 + delays[0]
@@ -68,6 +68,16 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
             points += [(ready - 300e-9, 0.6), (ready - 100e-9, 0.9 + cm[index]),
                        (ready + 100e-9, 0.9 + cm[index]), (ready + 300e-9, 0.95)]
         points.append((end, 0.95))
+        columns[name] = pwl(sorted(points), t)
+
+    # OTA input common mode against a VCMI that sits 20 mV off its nominal 0.3 V
+    columns["vcmi"] = np.full_like(t, 0.32)
+    for index, name in enumerate(("in1", "in2")):
+        points = [(0, 0.1)]
+        for ready, offset in zip((ready1, ready2), inputs_at_ready):
+            points += [(ready - 300e-9, 0.6), (ready - 100e-9, 0.32 + offset[index]),
+                       (ready + 100e-9, 0.32 + offset[index]), (ready + 300e-9, 0.32)]
+        points.append((end, 0.32))
         columns[name] = pwl(sorted(points), t)
 
     vcm_points = [(0, 0.6), (release1, 0.9)]
@@ -135,3 +145,10 @@ def test_missing_column():
     del columns["isupply"]
     with pytest.raises(MeasureError, match="no column isupply"):
         wakeup.measure(columns, VDD)
+
+
+@pytest.mark.parametrize("inputs_at_ready", [((4e-3, -2e-3), (-9e-3, 6e-3)), ((-9e-3, 6e-3), (4e-3, -2e-3)),
+                                             ((2e-3, 9e-3), (-1e-3, 3e-3))])
+def test_input_cm_error_is_the_worst_amplifier_and_cycle_against_vcmi(inputs_at_ready):
+    figures = wakeup.measure(wakeup_waves(inputs_at_ready=inputs_at_ready), VDD)
+    assert figures["input_cm_error_mv"] == pytest.approx(9.0, abs=0.05)

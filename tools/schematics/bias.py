@@ -64,9 +64,10 @@ def draw():
            pr_note="two fingers: VREF2 charges the sink gates in time")
 
     # VCMI from a top-source copy into poly
-    sheet.fet("MPM", "pfet_01v8", "PM", "VBP1", "VDD", "VDD", 5, 3, note="half a top-source finger, 1.7 uA")
-    sheet.fet("MPMC", "pfet_01v8", "VCMI", "VBPC1", "PM", "VDD", 2, 0.5, note="cascode at the OTA's density")
-    sheet.res("RM", "VCMI", "VSS", "VSS", 0.35, 160, note="about 150 kOhm of high-po: VCMI 0.30 V at tt")
+    sheet.fet("MPM", "pfet_01v8", "PM", "VBP1", "VDD", "VDD", 60, 3, nf=6,
+              note="six top-source fingers, 20 uA: VCMI must take back the charge that Ci couples in when PRE releases")
+    sheet.fet("MPMC", "pfet_01v8", "VCMI", "VBPC1", "PM", "VDD", 24, 0.5, nf=6, note="cascode at the OTA's density")
+    sheet.res("RM", "VCMI", "VSS", "VSS", 2.85, 132, note="about 15 kOhm of high-po: VCMI 0.30 V at tt, 0.25 us with its load")
     sheet.cap("CM", "VCMI", "VSS", 30, 30, note="decoupling for the sampling top plates")
     sheet.fet("MDNM", "nfet_01v8", "VCMI", "PD", "VSS", "VSS", 1, 0.15, note="VCMI to VSS in power-down")
     return sheet
