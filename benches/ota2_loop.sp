@@ -1,6 +1,7 @@
 * ota2_loop: second OTA in the integration phase, differential and common-mode loop gains
 .include $ROOT/benches/include/amp_loop.sp
 .param vcmi_shift=0
+.param vcmi_offset={vcmi_shift}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -40,9 +41,9 @@ vcs cs 0 {sw_cap_mim_ca*(11.03 + 1e6*sw_cap_mim_dw)**2}
 * The inputs and CMC have no DC path in this phase. Each is tied through 1 GH to the level that
 * the switched-capacitor circuit gives it in steady state, which sets the operating point and is
 * open above 1 kHz.
-egp fgp 0 vol='v(vcmi) + vcmi_shift - 0.5*(v(xp) - v(xn))'
+egp fgp 0 vol='v(vcmi) + vcmi_offset - 0.5*(v(xp) - v(xn))'
 lgp fgp gp 1e9
-egn fgn 0 vol='v(vcmi) + vcmi_shift + 0.5*(v(xp) - v(xn))'
+egn fgn 0 vol='v(vcmi) + vcmi_offset + 0.5*(v(xp) - v(xn))'
 lgn fgn gn 1e9
 ecmc fcmc 0 vol='v(vref2) + 0.5*(v(xp) + v(xn)) - v(vcm)'
 lcmc fcmc cmc 1e9

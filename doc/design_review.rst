@@ -24,16 +24,18 @@ First review
      - serious
      - Low-Vt input pair (pfet_01v8_lvt) and VCMI at 0.30 V.
      - ``ota1_loop`` and ``ota2_loop`` print ``tail_margin_mv`` (tail VSD minus VDSAT) at every
-       corner. At ss_cold with VCMI 50 mV high (``vcmi_shift=0.05``, run by hand) OTA1 keeps
-       387 mV and OTA2 500 mV.
+       corner, held by the rows ``ota1_tail_headroom`` and ``ota2_tail_headroom`` at ss_cold with
+       VCMI as biased and 50 mV high (at least 50 mV). With VCMI 50 mV high OTA1 keeps 376 mV and
+       OTA2 489 mV.
    * - 2
      - During the hold the OTA error current flowed into VCM and shifted it, so the CMFB
        capacitors were precharged against a wrong level.
      - serious
      - RST shorts the outputs to each other and ties the inputs to VCMI; PRE puts C2's output
        plates on VCM and the control node on the replica reference.
-     - ``wakeup`` prints ``cm_error_mv`` and ``vcm_excursion_mv`` at every corner. The run with
-       the CMFB reference moved by 10 mV has not been made yet.
+     - ``wakeup`` prints ``cm_error_mv`` and ``vcm_excursion_mv`` at every corner.
+       ``make review-wakeup CORNER=ss_cold`` repeats it with OTA1's CMFB reference 10 mV high:
+       ``cm_error_mv`` goes from 5.0 to 11.6 mV against the 30 mV limit.
    * - 3
      - Standard-Vt switches on mid-rail nodes are below threshold at ss_cold.
      - serious
@@ -100,9 +102,12 @@ Second review
        inputs float, and the inputs are lifted through Ci far above VCMI.
      - serious
      - The sequencer releases PRE after 16 clocks and RST after 24, so the common-mode loop
-       settles while RST still ties the inputs to VCMI.
+       settles while RST still ties the inputs to VCMI. VCMI was made stiff enough to absorb the
+       charge that Ci couples in when PRE releases (see the design failures).
      - ``wakeup`` prints ``input_cm_error_mv``, the distance of each OTA's input common mode from
-       VCMI at READY.
+       VCMI at READY, held by the row ``wakeup_input_cm`` (at most 50 mV). In
+       ``make review-wakeup CORNER=ss_cold`` the sequencer that releases both on the same clock
+       gives 70.6 mV, and the shipped one 4.5 mV.
    * - A2
      - ``mean_error`` was signed with only an upper limit, so a stuck-low DOUT passed.
      - serious

@@ -18,6 +18,14 @@ Each note gives what failed, its cause and the fix. Figures are from schematic s
 
 **Open-loop gain taken through Cs.** The first loop bench took the OTA gain from a closed-loop drive through Cs, where the feedforward through Ci put the crossing ratio at 0.49 instead of the feedback factor. The differential loop is now broken at the OTA inputs, which also gives the gain at the OTA's own pins.
 
+**VCMI pulled down when PRE releases.** During the hold the output common mode runs open loop and
+drifted to about 1.39 V at tt. When PRE released, the CMFB brought it down to 0.9 V within a clock,
+and Ci1 and Ci2 coupled that step into the OTA inputs, which RST still tied to VCMI. VCMI, a 1.7 uA
+copy into 150 kOhm, fell from 0.26 V to 0.03 V and needed about 10 us to come back, so the OTA
+input common mode was still 56 to 106 mV from VCMI at READY (wakeup bench, all three corners). VCMI
+is now a 20 uA copy into about 15 kOhm, which recovers in well under a microsecond, and the
+wakeup bench prints the input common mode at READY against a row of its own (4.5 to 18.5 mV).
+
 ## Comparator
 
 **Latch loading the StrongARM unequally.** With the NAND latch wired straight onto the StrongARM outputs, its held state loaded the two sides differently, and every 1 mV decision went the same way (held at ss_cold, flipped at tt). Equal two-inverter buffers with a low-threshold first stage now sit between them.
