@@ -45,24 +45,24 @@ clocks, RST after 24 and raises READY after 28 (30 clocks, 11.7 us).
 
 ## Results
 
-From `signoff run signoff/dsm.toml` on 2026-12-23, on the schematic (no layout is extracted
-yet). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff,
-1.98 V, 105 C, res and cap low). Where a row has several runs at a corner (DC inputs, mismatch
-samples) the worst is given.
+From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone on 2026-12-23,
+on the schematic (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, res and cap high), ff_hot (ff, 1.98 V, 105 C, res and cap low). Where a row has several runs
+at a corner (DC inputs, mismatch samples) the worst is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.00097 | 0.00097 | 0.0013 |
+| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0015 | 0.00097 | 0.0013 |
 | OTA1 unity-gain frequency with its integrator load (ota1_ugf) | at least 20 MHz | 35.7 | 40.8 | 33.8 |
-| OTA1 differential phase margin (ota1_pm) | at least 60 deg | 97.3 | 108.8 | 89.1 |
-| OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 85.4 | 83.5 | 84.7 |
+| OTA1 differential phase margin (ota1_pm) | at least 60 deg | 97.4 | 108.9 | 89.1 |
+| OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 85.4 | 83.5 | 84.6 |
 | OTA2 differential phase margin (ota2_pm) | at least 60 deg | 73.1 | 93.2 | 68.7 |
-| OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 75.2 | 74.2 | 74.8 |
-| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 64.9 | 67.8 | 65.1 |
+| OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 75.2 | 74.3 | 74.8 |
+| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 64.5 | 63.4 | 62.9 |
 | power-down release to READY (wakeup_time) | at most 15 us | 11.33 | 11.33 | 11.33 |
-| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 7.4 | 4.0 | 8.5 |
+| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 8.1 | 5.0 | 9.3 |
 | supply current in power-down (pd_current) | at most 5 uA | 0.020 | 0.018 | 0.38 |
-| active power at 1.8 V, 27 C (active_power) | at most 500 uW | 317 | | |
+| active power at 1.8 V, 27 C (active_power) | at most 500 uW | 351 | | |
 | SNDR, -6 dBFS (sndr, model) | at least 80 dB | not built | not built | not built |
 | model minus transistors, sinc2 mean (model_agreement) | at most 0.01 FS | not built | not built | not built |
 
@@ -70,15 +70,20 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 15.8 | 4.5 | 18.5 |
+| tail VSD minus VDSAT, VCMI as biased and 50 mV high (ota1_tail_headroom, ota2_tail_headroom) | at least 50 mV | | OTA1 376, OTA2 489 | |
 | Cs1 switch on-resistance, 0.3 to 1.4 V (switch_ron_cs1) | at most 2700 Ohm | | 2353 (-40 C), 1176 (105 C) | |
 | OTA1 flicker, 200 Hz to 10 kHz, estimate from .noise (ota1_flicker) | at most 2e-11 V^2 | | | 1.79e-11 |
-| clock non-overlap (clock_nonoverlap, clock_nonoverlap_max) | 5 to 25 ns | 9.4 | 13.1 to 13.4 | 7.8 |
+| clock non-overlap (clock_nonoverlap, clock_nonoverlap_max) | 5 to 25 ns | 9.4 to 9.6 | 13.1 to 13.4 | 7.8 to 8.0 |
 | phase to delayed phase (clock_delay, clock_delay_min) | 3 to 8 ns | 4.9 to 5.0 | 6.9 to 7.1 | 4.0 to 4.1 |
 | comparator decision for 1 mV (comparator_decision) | at most 5 ns | 0.90 | 1.66 | 0.71 |
+| comparator errors for +/-1 mV (comparator_errors) | 0 | 0 | 0 | 0 |
+| a short PD pulse restarts the wake-up count (sequencer_restart) | 1 | 1 | 1 | 1 |
 
 The supply rejection figures are a floor rather than the circuit's own: the regression's residual
 (about 1.6e-4 FS a clock at the benches' reltol of 3e-3) sets the smallest ripple that it can
-resolve. At tt with ngspice's default tolerance the worst sample read 70.9 dB.
+resolve. In an earlier schematic run at tt with ngspice's default tolerance the worst sample read
+70.9 dB.
 
 The supply currents count the macro and the output branch of the PMOS mirror that feeds IBIAS.
 The reference currents (about 5 uA from VREFP to VREFN) and the 10 uA of the mirror's own
@@ -95,7 +100,8 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make run VIN=-0.3 CORNER=ss_cold` picks another input or corner. `make sim BENCH=NAME CORNER=tt`
-runs any bench by hand, and `make schematics` rewrites the leaf schematics from their generators.
+runs any bench by hand, `make review-wakeup CORNER=ss_cold` repeats the wake-up cases of the
+design review, and `make schematics` rewrites the leaf schematics from their generators.
 
 Tools that the project needs: ngspice 45 (with XSPICE d_cosim and the ivlng plug-in), xschem,
 Icarus Verilog, Python 3.11, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the
@@ -105,19 +111,19 @@ faults exist, it ends in SIGNOFF OPEN, with every open item listed in `signoff/p
 
 ## CPU time
 
-Each ngspice run uses one thread. Times are wall-clock seconds of each run in the whole sign-off
+Each ngspice run uses one thread. Times are wall-clock seconds of each run in the same sign-off
 run on 8 cores, where every run had a core of its own.
 
 | Bench | Runs | Clocks a run | Seconds a run |
 |---|---|---|---|
-| dc | 9 (3 inputs at 3 corners) | 296 | 390 to 428 (tt: 412 to 427, about 1.4 s a clock) |
-| psrr | 12 (4 samples at 3 corners) | 236 | 329 to 358 |
-| wakeup | 3 | 158 | 200 to 218 |
-| ota1_loop, ota2_loop, ota1_noise, switch, comparator | 13 | | under 5 |
-| clkgen | 3 | | 31 to 37 |
+| dc | 9 (3 inputs at 3 corners) | 296 | 377 to 425 (tt: 382 to 408, about 1.35 s a clock) |
+| psrr | 12 (4 samples at 3 corners) | 236 | 299 to 326 |
+| wakeup | 3 | 158 | 175 to 214 |
+| clkgen | 3 | | 29 to 31 |
+| ota1_loop, ota2_loop, ota1_noise, switch, comparator, sequencer_cosim | 19 | | under 15 |
 
-That is about 145 CPU minutes for the whole run: 19 minutes of sign-off on 8 cores and about
-75 on 2.
+That is about 135 CPU minutes. The whole of `.ci/run` took 18 minutes on 8 cores, and should
+take about 75 on 2.
 
 ## Sources
 
