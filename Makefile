@@ -18,7 +18,7 @@ SEQUENCER := build/wake_seq/wake_seq.vvp
 VIN ?= 0.25
 CORNER ?= tt
 
-.PHONY: all netlists models sequencer venv run deck sim review-wakeup test pytest signoff clean
+.PHONY: all netlists models sequencer venv run deck sim review-wakeup schematics test pytest signoff clean
 all: netlists models sequencer venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
@@ -40,7 +40,6 @@ build/netlist/%.spice: xschem/%.sch
 	rm -f $(dir $@)$*.raw.spice
 
 # leaf schematics from their generators
-.PHONY: schematics
 schematics:
 	python3 -m tools.schematics $(DRAWN)
 

@@ -21,9 +21,6 @@ xdut vdd 0 inp inn vrefp vrefn ibias clk pd dout ready dsm
 cload_dout dout 0 10f
 cload_ready ready 0 10f
 
-* A reltol of 3e-3 keeps these whole-modulator runs inside the CI budget. At tt, 0.25 FS, the
-* sinc2 mean moved by 1.2e-4 FS against the default 1e-3, which is 0.6 % of the dc_mean limit.
-.options reltol=3e-3
 .tran 10n {tstop}
 .save v(clk) v(dout) v(ready)
 

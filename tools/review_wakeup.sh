@@ -9,17 +9,15 @@ root=$PWD
 out=build/run/review/$corner
 export SIGNOFF_VDD=$(python3 tools/spice_header.py --vdd "$corner")
 
-
 for case in plain together vref10; do
     make -s deck BENCH=wakeup CORNER="$corner" RUNDIR="$out/$case"
 done
 
 iverilog -g2012 -Pwake_seq.PRE_CLOCKS=24 -o "$out/together/wake_seq.vvp" rtl/wake_seq.sv
-sed -i "s|$PWD/build/wake_seq/wake_seq.vvp|$PWD/$out/together/wake_seq.vvp|" "$out/together/wakeup.sp"
+sed -i "s|$root/build/wake_seq/wake_seq.vvp|$root/$out/together/wake_seq.vvp|" "$out/together/wakeup.sp"
 grep -q "$out/together/wake_seq.vvp" "$out/together/wakeup.sp"
 
-sed -i -e 's/^\(xint1 .*\) VREF1 X1P X1N integ1$/\1 VREF1_SHIFTED X1P X1N integ1\nvshift VREF1_SHIFTED VREF1 10m/' \
-    -e 's/^\(+ DP DPB DN DNB RST RSTB PRE PREB VBP1 VBPC1 VBNC1\) VREF1 X1P X1N integ1$/\1 VREF1_SHIFTED X1P X1N integ1\nvshift VREF1_SHIFTED VREF1 10m/' \
+sed -i -e 's/^\(+ DP DPB DN DNB RST RSTB PRE PREB VBP1 VBPC1 VBNC1\) VREF1 X1P X1N integ1$/\1 VREF1_SHIFTED X1P X1N integ1\nvshift VREF1_SHIFTED VREF1 10m/' \
     "$out/vref10/wakeup.sp"
 grep -q "^vshift VREF1_SHIFTED VREF1 10m" "$out/vref10/wakeup.sp"
 

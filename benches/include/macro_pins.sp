@@ -1,5 +1,9 @@
 * Pin drive of the modulator macro: references, input, bias current and clock
 
+* A reltol of 3e-3 keeps the whole-modulator runs inside the CI budget. At tt, 0.25 FS, the
+* sinc2 mean moved by 1.2e-4 FS against the default 1e-3, which is 0.6 % of the dc_mean limit.
+.options reltol=3e-3
+
 .param tclk=390.625n
 .param vcm_in=0.9
 .param fs=0.5
