@@ -5,21 +5,19 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota cmfb comparator clkgen bias summer vcm
-CORNERS := tt ss_cold ff_hot
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := $(basename $(notdir $(wildcard xschem/*.sch)))
-HEADERS := $(CORNERS:%=build/models/%.spice)
-SPICEINIT := build/spiceinit/.spiceinit
 SEQUENCER := build/wake_seq/wake_seq.vvp
+LAYOUT := build/layout/integ1.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 VIN ?= 0.25
 CORNER ?= tt
 
-.PHONY: all netlists models sequencer venv run deck sim review-wakeup schematics test pytest signoff clean
-all: netlists models sequencer venv
+.PHONY: all netlists sequencer layout layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
+all: netlists sequencer layout venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
 venv: $(VENV)/.installed
@@ -29,7 +27,6 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 netlists: $(NETLISTS)
-models: $(HEADERS) $(SPICEINIT)
 sequencer: $(SEQUENCER)
 
 # xschem comments out the top cell's .subckt lines; restore them so the netlist can be included
@@ -39,50 +36,46 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(dir $@)$*.raw.spice > $@
 	rm -f $(dir $@)$*.raw.spice
 
-# leaf schematics from their generators
-schematics:
-	python3 -m tools.schematics $(DRAWN)
-
-build/models/%.spice: tools/spice_header.py
+# first integrator, drawn by Magic; after a script error Magic goes on reading commands, so it
+# reads /dev/null and the GDS is checked
+layout: $(LAYOUT)
+$(LAYOUT): layout/integ1.tcl
 	@mkdir -p $(dir $@)
-	python3 tools/spice_header.py $* > $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null > build/layout/integ1.log 2>&1
+	@test -s $@ || { tail -20 build/layout/integ1.log; exit 1; }
 
-$(SPICEINIT):
-	@mkdir -p $(dir $@)
-	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $@
+# picture of the layout for the documents
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/png.py $(LAYOUT) doc/integ1_layout.png
 
 $(SEQUENCER): rtl/wake_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/wake_seq.sv
 
-# one bench at one corner by hand: make sim BENCH=dc CORNER=tt PARAMS="vin_fs=0.5" RUNDIR=build/run/main
-# The deck gets the project's includes read in, with $$ROOT filled, as the sign-off tool does.
+# one bench at one corner by hand, through the sign-off command so that the corners are the lock's:
+# make sim BENCH=dc CORNER=tt AT="vin_fs=0.5" RUNDIR=build/run/hand
 BENCH ?= dc
-PARAMS ?=
+AT ?=
 RUNDIR ?= build/run/hand
-deck: venv models $(DRAWN:%=build/netlist/%.spice) $(wildcard $(SEQUENCER:%=rtl/wake_seq.sv))
-	@if [ -f rtl/wake_seq.sv ]; then $(MAKE) -s sequencer; fi
-	@mkdir -p $(RUNDIR)
-	{ echo "* $(BENCH) at $(CORNER), by hand"; \
-	  echo ".include $(CURDIR)/build/models/$(CORNER).spice"; \
-	  for cell in $(DRAWN); do echo ".include $(CURDIR)/build/netlist/$$cell.spice"; done; \
-	  python3 tools/inline_deck.py benches/$(BENCH).sp; \
-	  for param in $(PARAMS); do echo ".param $$param"; done; \
-	  echo ".end"; } > $(RUNDIR)/$(BENCH).sp
-
-sim: deck
-	cd $(RUNDIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b $(BENCH).sp > $(BENCH).log 2>&1; \
-	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' $(BENCH).log | tail -40; exit $$status
+sim: all
+	signoff sim signoff/dsm.toml $(BENCH) --corner $(CORNER) --out $(RUNDIR) $(if $(AT),--at $(AT))
 
 # wake-up cases of the design review, by hand: PRE released with RST, and the CMFB reference 10 mV high
 review-wakeup: all
 	bash tools/review_wakeup.sh $(CORNER)
 
-# the modulator at typical on a DC input, with its sinc2 mean
+# each block's shortest bench at the crossings of the ranges, written to doc/crossings.md (outside CI)
+crossings: all
+	bash tools/crossings.sh
+
+# the whole-modulator tolerance against reltol 1e-4 on dc runs at tt and ss_cold (outside CI)
+reltol-check: all
+	bash tools/reltol_check.sh
+
+# the modulator on a DC input, with its sinc2 mean
 run: all
-	$(MAKE) -s sim BENCH=dc CORNER=$(CORNER) PARAMS="vin_fs=$(VIN)" RUNDIR=build/run/main
-	SIGNOFF_DIR=build/run/main SIGNOFF_VIN_FS=$(VIN) SIGNOFF_VDD=$(shell python3 tools/spice_header.py --vdd $(CORNER)) \
-	  $(PYTHON) -m dsm_measure.dc
+	$(MAKE) -s sim BENCH=dc CORNER=$(CORNER) AT=vin_fs=$(VIN) RUNDIR=build/run/main
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@
 .param trelease=1u
 .param tstop={trelease + 296*tclk}
 
+.include $ROOT/spice/switches.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/sequencer.spice
@@ -22,12 +23,13 @@ cload_dout dout 0 10f
 cload_ready ready 0 10f
 
 .tran 10n {tstop}
-.save v(clk) v(dout) v(ready)
+.save v(clk) v(dout) v(ready) v(xdut.x1p) v(xdut.x1n)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata dc.txt v(clk) v(dout) v(ready)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+wrdata dc.txt v(clk) v(dout) v(ready) x1
 .endc

@@ -1,100 +1,117 @@
-* ota1_loop: first OTA in the integration phase, differential and common-mode loop gains
+* ota1_loop: first integrator held in the integration phase, OTA gain and loop gains
+.include $ROOT/spice/switches.spice
+.include $ROOT/spice/integ1.spice
 .include $ROOT/benches/include/amp_loop.sp
-.param vcmi_shift=0
-.param vcmi_offset={vcmi_shift}
 
 * supplies and references
 vdd vdd 0 {vdd}
-vota vdd vdd_ota 0
-vpd pd 0 0
+vint vdd vdd_int 0
 vrefp refp_src 0 1.15
 rrefp refp_src refp 100
 vrefn refn_src 0 0.65
 rrefn refn_src refn 100
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 10k
+vinp inp 0 0.9
+vinn inn 0 0.9
 xibias vdd ibias amp_ibias
 
-xbias vdd 0 ibias pd vbp1 vbpc1 vbnc1 vref1 vbp2 vbpc2 vbnc2 vref2 vcmi bias
+xbias vdd 0 ibias 0 vbp1 vbpc1 vbnc1 vref1 vbp2 vbpc2 vbnc2 vref2 vcmi bias
 
-* OTA with probes on its pins: pinp/pinn and xp/xn on the OTA, gp/gn and yp/yn on the network
-xota vdd_ota 0 pinp pinn xp xn cmc vbp1 vbpc1 vbnc1 ota
-vgp gp pinp dc 0 ac 0
-vgn gn pinn dc 0 ac 0
-igp 0 pinp dc 0 ac 0
-ign 0 pinn dc 0 ac 0
-vprobep xp yp dc 0 ac 0
-vproben xn yn dc 0 ac 0
-iinjp 0 yp dc 0 ac 0
-iinjn 0 yn dc 0 ac 0
+* phase 2 with D high: PH2, PH2D and DP on, PH1, PH1D, DN, RST and PRE off
+xint1 vdd_int 0 inp inn refp refn vcm vcmi 0 vdd 0 vdd vdd 0 vdd 0
++ vdd 0 0 vdd 0 vdd 0 vdd vbp1 vbpc1 vbnc1 vref1 outp outn integ1
 
-* integrator 1 in phase 2: Cs1 3 pF, Ci1 6 pF per side
-xsidep gn yp refp vcmi vcm vdd 0 vdd 0 amp_side cs_mf=6 ci_mf=12 tg_top=4 tg_bot=8
-xsiden gp yn refn vcmi vcm vdd 0 vdd 0 amp_side cs_mf=6 ci_mf=12 tg_top=4 tg_bot=8
-xcmfb vdd 0 yp yn cmc vcm vref1 0 vdd vdd 0 0 vdd cmfb
-cw_cmc cmc 0 20f
+* next stage in phase 2: integ2's sampling switches and the summer's Cf1 branch, both open
+xnextp outp vcm 0 vdd vdd 0 tg_min
+xnextn outn vcm 0 vdd vdd 0 tg_min
+xsum vdd 0 inp inn outp outn vcm vcm vcm 0 vdd vdd 0 sump sumn summer
+cw_x1p outp 0 20f
+cw_x1n outn 0 20f
 
 * capacitor values at this corner, read back as node voltages
 vci ci 0 {12*sw_cap_mim_ca*(15.66 + 1e6*sw_cap_mim_dw)**2}
 vcs cs 0 {6*sw_cap_mim_ca*(15.66 + 1e6*sw_cap_mim_dw)**2}
 
-* The inputs and CMC have no DC path in this phase. Each is tied through 1 GH to the level that
-* the switched-capacitor circuit gives it in steady state, which sets the operating point and is
-* open above 1 kHz.
-egp fgp 0 vol='v(vcmi) + vcmi_offset - 0.5*(v(xp) - v(xn))'
-lgp fgp gp 1e9
-egn fgn 0 vol='v(vcmi) + vcmi_offset + 0.5*(v(xp) - v(xn))'
-lgn fgn gn 1e9
-ecmc fcmc 0 vol='v(vref1) + 0.5*(v(xp) + v(xn)) - v(vcm)'
-lcmc fcmc cmc 1e9
+* A copy of the OTA at the same operating point gives the input capacitance, because the
+* devices inside the integrator are renumbered once it is extracted.
+xcopy vdd 0 copyp copyn copyop copyon copycmc vbp1 vbpc1 vbnc1 ota
+ecopyp copyp 0 vol='v(vcmi) - 0.5*(v(copyop) - v(copyon))'
+ecopyn copyn 0 vol='v(vcmi) + 0.5*(v(copyop) - v(copyon))'
+ecopycmc copycmc 0 vol='v(vref1) + 10*(0.5*(v(copyop) + v(copyon)) - 0.9)'
+
+* The OTA inputs and CMC float in phase 2. Each is tied through 1 GH to the level that the
+* switched-capacitor circuit gives it in steady state, which sets the operating point and is
+* open above 1 kHz. Note that ngspice makes a new node of a misspelt inner name without a
+* warning; the measurement then finds no negative-feedback loop and fails.
+egp fgp 0 vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
+lgp fgp xint1.gp 1e9
+egn fgn 0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
+lgn fgn xint1.gn 1e9
+ecmc fcmc 0 vol='v(vref1) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+lcmc fcmc xint1.cmc 1e9
+
+* injection points
+igp 0 xint1.gp dc 0 ac 0
+ign 0 xint1.gn dc 0 ac 0
+icmc 0 xint1.cmc dc 0 ac 0
+ioutp 0 outp dc 0 ac 0
+ioutn 0 outn dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let tail_margin_mv = 1000*(v(vdd) - v(xota.tail) - abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
-let iota_ua = 1e6*i(vota)
-let cin = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[cgg])
+let iota_ua = 1e6*i(vint)
+let output_cm_mv = 500*(v(outp) + v(outn))
+let input_cm_mv = 500*(v(xint1.gp) + v(xint1.gn))
+let vcmi_mv = 1000*v(vcmi)
+let copy_output_cm_mv = 500*(v(copyop) + v(copyon))
+let cin = abs(@m.xcopy.xm2.msky130_fd_pr__pfet_01v8_lvt[cgg])
+* about 30 fF of switch junctions and wiring on each OTA input
 let feedback_caps = v(ci)/(v(ci) + v(cs) + cin + 30e-15)
-print tail_margin_mv feedback_caps iota_ua
-print v(vbp1) v(vbpc1) v(vbnc1) v(vref1) v(cmc) v(vcmi) v(xp) v(xn)
-save v(xp) v(xn) v(yp) v(yn) v(gp) v(gn) v(pinp) v(pinn) i(vprobep) i(vproben) i(vgp) i(vgn)
+print iota_ua feedback_caps output_cm_mv input_cm_mv vcmi_mv copy_output_cm_mv
+save v(outp) v(outn) v(xint1.gp) v(xint1.gn) v(xint1.cmc)
 
-* differential loop, broken at the OTA inputs
-alter vgp acmag=1
-alter vgn acmag=-1
-ac dec 20 1k 1g
-let a = (v(xp) - v(xn))/(v(pinp) - v(pinn))
-let tv = -(v(gp) - v(gn))/(v(pinp) - v(pinn))
-alter vgp acmag=0
-alter vgn acmag=0
+* Each run injects a unit current at one port and reads the voltages of both, which gives the
+* impedance matrix at the OTA's inputs and outputs without breaking a wire. Differential ports
+* are (v(p) - v(n), 1 into p and 1 out of n), common-mode ports (v(cmc), 1 in) and
+* ((v(outp) + v(outn))/2, 1/2 into each). dsm_measure.loop takes the loop gain from these as
+* the return ratio of the OTA's own transadmittance.
 alter igp acmag=1
 alter ign acmag=-1
 ac dec 20 1k 1g
-let ti = -(i(vgp) - i(vgn))/(i(vgp) - i(vgn) + 2)
+let dm_gg = v(xint1.gp) - v(xint1.gn)
+let dm_og = v(outp) - v(outn)
 alter igp acmag=0
 alter ign acmag=0
 
-* common-mode loop, broken at the OTA outputs
-alter vprobep acmag=1
-alter vproben acmag=1
+alter ioutp acmag=1
+alter ioutn acmag=-1
 ac dec 20 1k 1g
-let tv = -(v(xp) + v(xn))/(v(yp) + v(yn))
-alter vprobep acmag=0
-alter vproben acmag=0
-alter iinjp acmag=1
-alter iinjn acmag=1
-ac dec 20 1k 1g
-let ti = -(i(vprobep) + i(vproben))/(i(vprobep) + i(vproben) + 2)
+let dm_go = v(xint1.gp) - v(xint1.gn)
+let dm_oo = v(outp) - v(outn)
+alter ioutp acmag=0
+alter ioutn acmag=0
 
-* Middlebrook's double injection: 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)
-let tdm = (ac1.tv*ac2.ti - 1)/(ac1.tv + ac2.ti + 2)
-let tcm = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let a_re = real(ac1.a)
-let a_im = imag(ac1.a)
-let tdm_re = real(tdm)
-let tdm_im = imag(tdm)
-let tcm_re = real(tcm)
-let tcm_im = imag(tcm)
-wrdata loop.txt a_re a_im tdm_re tdm_im tcm_re tcm_im
+alter icmc acmag=1
+ac dec 20 1k 1g
+let cm_cc = v(xint1.cmc)
+let cm_oc = 0.5*(v(outp) + v(outn))
+alter icmc acmag=0
+
+alter ioutp acmag=0.5
+alter ioutn acmag=0.5
+ac dec 20 1k 1g
+let cm_co = v(xint1.cmc)
+let cm_oo = 0.5*(v(outp) + v(outn))
+
+let dm_gg = ac1.dm_gg
+let dm_og = ac1.dm_og
+let dm_go = ac2.dm_go
+let dm_oo = ac2.dm_oo
+let cm_cc = ac3.cm_cc
+let cm_oc = ac3.cm_oc
+let feedback_caps = op1.feedback_caps + 0*real(frequency)
+wrdata loop.txt dm_gg dm_og dm_go dm_oo cm_cc cm_oc cm_co cm_oo feedback_caps
 .endc

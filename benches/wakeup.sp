@@ -2,11 +2,14 @@
 
 .param vin_fs=0
 .param tramp=1u
-.param trelease1=4u
+* Each release falls 2 ns after a rising CLK edge, just after the synchroniser has sampled, which
+* is the slowest phase for READY. The run goes on 48 clocks (18.75 us) past the second release.
+.param trelease1={tclk/4 + 10*tclk + 2n}
 .param tpd2={trelease1 + 100*tclk}
 .param trelease2={tpd2 + 14*tclk}
-.param tstop={trelease2 + 34*tclk}
+.param tstop={trelease2 + 48*tclk}
 
+.include $ROOT/spice/switches.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/sequencer.spice
@@ -26,12 +29,13 @@ cload_dout dout 0 10f
 cload_ready ready 0 10f
 
 .tran 10n {tstop}
-.save v(clk) v(pd) v(ready) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+.save v(clk) v(pd) v(ready) v(xdut.pre) i(vsupply) i(vrefp_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 .save v(xdut.xint1.gp) v(xdut.xint1.gn) v(xdut.xint2.gp) v(xdut.xint2.gn) v(xdut.vcmi)
 
 .control
 run
 let isupply = -i(vsupply)
+let ireference = -i(vrefp_src)
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
 let vcm = v(xdut.vcm)
@@ -41,5 +45,6 @@ let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wakeup.txt v(clk) v(pd) v(ready) isupply cm1 cm2 vcm in1 in2 vcmi
+let pre = v(xdut.pre)
+wrdata wakeup.txt v(clk) v(pd) v(ready) pre isupply ireference cm1 cm2 vcm in1 in2 vcmi
 .endc

@@ -1,4 +1,4 @@
-"""OTA gain and loop-gain crossings from an AC run (python3 -m dsm_measure.loop)."""
+"""OTA gain, loop gains and their crossings from an integrator's AC runs (python3 -m dsm_measure.loop)."""
 
 import sys
 
@@ -7,12 +7,59 @@ import numpy as np
 from . import cli
 from .waves import MeasureError, column
 
+# port pairs (amplifier input, amplifier output) of the differential and common-mode loops
+DIFFERENTIAL = ("dm", "g", "o")
+COMMON_MODE = ("cm", "c", "o")
+
 
 def complex_column(columns, name, path):
     """A complex response given either as NAME (two wrdata columns) or as NAME_re and NAME_im."""
     if name in columns:
-        return np.asarray(column(columns, name, path), dtype=complex)
+        values = np.asarray(column(columns, name, path))
+        if not np.iscomplexobj(values):
+            raise MeasureError(f"{path}: column {name} is real, a complex response was expected")
+        return values
     return column(columns, name + "_re", path) + 1j * column(columns, name + "_im", path)
+
+
+def loop_gain(z_ii, z_oi, z_io, z_oo):
+    """Loop gain, feedback factor and amplifier gain from the impedance matrix of two ports.
+
+    z_xy is the voltage at port x for a unit current into port y, i being the amplifier's input
+    and o its output. Y = Z^-1 holds the amplifier's own transadmittance and every reciprocal path
+    (capacitors, switches) alike, so y_oi - y_io is the amplifier's part. The loop gain is Bode's
+    return ratio of that part, T = -y_io (y_oi - y_io) / (y_ii y_oo - y_io^2), and 1 + T is the
+    determinant of the circuit over its determinant without the amplifier. It factors as
+    T = -A beta, with beta = -y_io/y_ii = z_io/z_oo the feedback factor and
+    A = -(y_oi - y_io)/(y_oo - y_io^2/y_ii) the amplifier's gain into its loads, the feedback
+    network included. Note that the plain output over input for a current into the input,
+    z_oi/z_ii, also counts the feedforward through the integrating capacitor. Its magnitude
+    levels off near Ci/(Ci + CL), close to 1, so its crossing says little about the amplifier,
+    and its product with beta reads a phase margin 30 to 50 deg short.
+    """
+    det = z_ii * z_oo - z_io * z_oi
+    y_ii = z_oo / det
+    y_io = -z_io / det
+    y_oi = -z_oi / det
+    y_oo = z_ii / det
+    forward = y_oi - y_io
+    loop = -y_io * forward / (y_ii * y_oo - y_io ** 2)
+    feedback = -y_io / y_ii
+    return loop, feedback, -loop / feedback
+
+
+def responses(columns, ports, path):
+    mode, inside, outside = ports
+    names = [f"{mode}_{a}{b}" for a, b in
+             ((inside, inside), (outside, inside), (inside, outside), (outside, outside))]
+    z = [complex_column(columns, name, path) for name in names]
+    if not np.all(np.abs(z[2]) > 1e-9 * np.abs(z[3])):
+        raise MeasureError(f"{path}: {names[2]} is zero, so the {mode} output does not reach "
+                           "the input: a port is unconnected")
+    loop, feedback, amplifier = loop_gain(*z)
+    if not (np.all(np.isfinite(loop)) and np.all(np.isfinite(amplifier))):
+        raise MeasureError(f"{path}: the {mode} impedance matrix is singular")
+    return loop, feedback, amplifier
 
 
 def unity_crossing(f, h, label):
@@ -33,12 +80,23 @@ def unity_crossing(f, h, label):
 def phase_margin(f, h, label):
     if h[0].real <= 0:
         raise MeasureError(f"{label} at {f[0]:.3g} Hz is {h[0]:.3g}, not positive real: "
-                           "not a negative-feedback loop, or the injection is reversed")
+                           "not a negative-feedback loop, or a port is reversed or unconnected")
     crossing, i = unity_crossing(f, h, label)
     phase = np.degrees(np.unwrap(np.angle(h)))
     fraction = (np.log10(crossing) - np.log10(f[i])) / (np.log10(f[i + 1]) - np.log10(f[i]))
     phase_at_crossing = phase[i] + fraction * (phase[i + 1] - phase[i])
     return crossing, 180 + phase_at_crossing
+
+
+def capacitive_feedback(columns, path):
+    """The feedback factor from the netlist's capacitances, written as a constant column."""
+    values = np.asarray(column(columns, "feedback_caps", path))
+    if np.iscomplexobj(values) or np.ptp(values) > 1e-9 * abs(values[0]):
+        raise MeasureError(f"{path}: feedback_caps is not one real constant")
+    value = float(values[0])
+    if not 0 < value < 1:
+        raise MeasureError(f"{path}: feedback_caps = {value:.4g}, outside 0 to 1")
+    return value
 
 
 def measure(columns, path="loop.txt"):
@@ -47,20 +105,23 @@ def measure(columns, path="loop.txt"):
         f = f.real
     if f.size < 2 or f[0] <= 0:
         raise MeasureError(f"{path}: frequency must be positive with at least two points")
-    a = complex_column(columns, "a", path)
-    tdm = complex_column(columns, "tdm", path)
-    tcm = complex_column(columns, "tcm", path)
+    feedback_caps = capacitive_feedback(columns, path)
+    loop, feedback, amplifier = responses(columns, DIFFERENTIAL, path)
+    cm_loop, _, _ = responses(columns, COMMON_MODE, path)
 
-    ugf, _ = unity_crossing(f, a, "a")
-    loop, pm = phase_margin(f, tdm, "tdm")
-    _, cm_pm = phase_margin(f, tcm, "tcm")
+    crossing, pm = phase_margin(f, loop, "differential loop gain")
+    cm_crossing, cm_pm = phase_margin(f, cm_loop, "common-mode loop gain")
+    ugf, _ = unity_crossing(f, amplifier, "a")
+    ratio = crossing / ugf
     return {
         "ugf_mhz": ugf / 1e6,
-        "loop_mhz": loop / 1e6,
+        "loop_mhz": crossing / 1e6,
         "pm_deg": pm,
+        "cm_loop_mhz": cm_crossing / 1e6,
         "cm_pm_deg": cm_pm,
-        "crossing_ratio": loop / ugf,
-        "feedback_low": abs(tdm[0] / a[0]),
+        "crossing_ratio": ratio,
+        "feedback_low": abs(feedback[0]),
+        "crossing_error": abs(ratio - feedback_caps) / feedback_caps,
     }
 
 

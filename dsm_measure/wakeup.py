@@ -20,8 +20,10 @@ def measure(columns, vdd, path="wakeup.txt"):
     t = column(columns, "time", path)
     clk = column(columns, "v(clk)", path)
     pd = column(columns, "v(pd)", path)
+    pre = column(columns, "pre", path)
     ready = column(columns, "v(ready)", path)
     supply = column(columns, "isupply", path)
+    reference = column(columns, "ireference", path)
     cm = [column(columns, "cm1", path), column(columns, "cm2", path)]
     vcm = column(columns, "vcm", path)
     inputs = [column(columns, "in1", path), column(columns, "in2", path)]
@@ -55,10 +57,21 @@ def measure(columns, vdd, path="wakeup.txt"):
     cm_error = max(np.max(np.abs(sample(t, node, readies) - VCM)) for node in cm)
     input_cm_error = max(np.max(np.abs(sample(t, node, readies) - sample(t, vcmi, readies))) for node in inputs)
 
-    vcm_excursion = 0.0
+    # VCM from the PRE release, when the CMFB capacitors stop being precharged, to READY
+    pre_falls = falling_edges(t, pre, threshold)
+    pre_releases = []
     for release, ready_time in zip(releases, readies):
-        inside = (t > release) & (t < ready_time)
-        window = np.concatenate((sample(t, vcm, [release, ready_time]), vcm[inside]))
+        inside = pre_falls[(pre_falls > release) & (pre_falls < ready_time)]
+        if inside.size == 0:
+            raise MeasureError(f"{path}: PRE is not released between the PD release at "
+                               f"{release * 1e6:.3f} us and READY")
+        pre_releases.append(inside[0])
+    vcm_at_pre = np.max(np.abs(sample(t, vcm, pre_releases) - VCM))
+    vcm_at_ready = np.max(np.abs(sample(t, vcm, readies) - VCM))
+    vcm_excursion = 0.0
+    for pre_release, ready_time in zip(pre_releases, readies):
+        inside = (t > pre_release) & (t < ready_time)
+        window = np.concatenate((sample(t, vcm, [pre_release, ready_time]), vcm[inside]))
         vcm_excursion = max(vcm_excursion, np.max(np.abs(window - VCM)))
 
     # power-down current, last whole clocks before the second release
@@ -69,6 +82,7 @@ def measure(columns, vdd, path="wakeup.txt"):
     if pd_start < second_power_down:
         raise MeasureError(f"{path}: power-down shorter than {PD_CLOCKS} clocks")
     pd_current = average_over_clocks(t, supply, pd_start, period, PD_CLOCKS)
+    pd_reference = average_over_clocks(t, reference, pd_start, period, PD_CLOCKS)
 
     # active power after the first READY
     after = clock_edges[clock_edges > readies[0]]
@@ -86,7 +100,10 @@ def measure(columns, vdd, path="wakeup.txt"):
         "cm_error_mv": cm_error * 1e3,
         "input_cm_error_mv": input_cm_error * 1e3,
         "pd_ua": pd_current * 1e6,
+        "pd_reference_ua": pd_reference * 1e6,
         "active_uw": active_current * vdd * 1e6,
+        "vcm_at_pre_mv": vcm_at_pre * 1e3,
+        "vcm_at_ready_mv": vcm_at_ready * 1e3,
         "vcm_excursion_mv": vcm_excursion * 1e3,
     }
     if active_clocks < ACTIVE_CLOCKS:

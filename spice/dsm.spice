@@ -7,7 +7,7 @@ xseq VDD VSS CLK PD RST RSTB PRE PREB READY sequencer
 
 * bias, common mode and clocks
 xbias VDD VSS IBIAS PD VBP1 VBPC1 VBNC1 VREF1 VBP2 VBPC2 VBNC2 VREF2 VCMI bias
-xvcm VSS VREFP VREFN VCM vcm
+xvcm VDD VSS PD VREFP VREFN VCM vcm
 xclk VDD VSS CLK PD D PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB CMPCLK DP DPB DN DNB clkgen
 
 * loop filter
@@ -17,7 +17,7 @@ xint2 VDD VSS X1P X1N VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB PRE PREB VBP2 VBPC2 VBNC2 VREF2 X2P X2N integ2
 
 * feedforward sum and quantiser
-xsum VDD VSS INP INN X1P X1N X2P X2N VCM PH1 PH1B PH2 PH2B SUMP SUMN summer
+xsum VDD VSS INP INN X1P X1N X2P X2N VCM PH1D PH1DB PH2 PH2B SUMP SUMN summer
 xcmp VDD VSS SUMP SUMN CMPCLK D DB comparator
 xout D VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_2
 

@@ -1,5 +1,4 @@
 * First integrator: b1 = Cs1/Ci1 = 0.5, bottom-plate sampling, DAC on the sampling capacitors
-.include switches.spice
 
 .subckt integ1 VDD VSS INP INN VREFP VREFN VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + DP DPB DN DNB RST RSTB PRE PREB VBP VBPC VBNC VREF OUTP OUTN
@@ -68,25 +67,4 @@ xdnn bsn VREFP DN DNB VDD VSS tg_large
 xrsto OUTP OUTN RST RSTB VDD VSS tg_medium
 xrstp gp VCMI RST RSTB VDD VSS tg_medium
 xrstn gn VCMI RST RSTB VDD VSS tg_medium
-
-* wiring estimate
-cw_gp gp VSS 20f
-cw_gn gn VSS 20f
-cw_tsp tsp VSS 20f
-cw_tsn tsn VSS 20f
-cw_bsp bsp VSS 30f
-cw_bsn bsn VSS 30f
-cw_outp OUTP VSS 30f
-cw_outn OUTN VSS 30f
-cw_ph1 PH1 VSS 20f
-cw_ph1b PH1B VSS 20f
-cw_ph1d PH1D VSS 20f
-cw_ph1db PH1DB VSS 20f
-cw_ph2 PH2 VSS 20f
-cw_ph2b PH2B VSS 20f
-cw_dp DP VSS 20f
-cw_dpb DPB VSS 20f
-cw_dn DN VSS 20f
-cw_dnb DNB VSS 20f
-
 .ends integ1

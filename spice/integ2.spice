@@ -1,5 +1,4 @@
 * Second integrator: c2 = Cs2/Ci2 = 0.25, samples x1 in phase 1
-.include switches.spice
 
 .subckt integ2 VDD VSS INP INN VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB PRE PREB VBP VBPC VBNC VREF OUTP OUTN
@@ -28,11 +27,12 @@ xs1tn tsn VCMI PH1 PH1B VDD VSS tg_min
 xs1bp bsp INP PH1D PH1DB VDD VSS tg_min
 xs1bn bsn INN PH1D PH1DB VDD VSS tg_min
 
-* charge transfer in phase 2
-xs2tp tsp gn PH2 PH2B VDD VSS tg_min
-xs2tn tsn gp PH2 PH2B VDD VSS tg_min
-xs2bp bsp VCM PH2D PH2DB VDD VSS tg_min
-xs2bn bsn VCM PH2D PH2DB VDD VSS tg_min
+* Charge transfer in phase 2. tg_small, not tg_min: with tg_min the switches put a pole near
+* 17 MHz with Cs2 at ss_cold, which lifted the feedback factor at OTA2's loop crossing by 7 %.
+xs2tp tsp gn PH2 PH2B VDD VSS tg_small
+xs2tn tsn gp PH2 PH2B VDD VSS tg_small
+xs2bp bsp VCM PH2D PH2DB VDD VSS tg_small
+xs2bn bsn VCM PH2D PH2DB VDD VSS tg_small
 
 * reset
 xrsto OUTP OUTN RST RSTB VDD VSS tg_small

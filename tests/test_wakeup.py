@@ -25,7 +25,8 @@ def step(level_times, t):
 
 
 def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -12e-3)),
-                 vcm_bumps=(-20e-3, 35e-3), active_clocks=64, inputs_at_ready=((4e-3, -2e-3), (-9e-3, 6e-3))):
+                 vcm_bumps=(-20e-3, 35e-3), active_clocks=64, inputs_at_ready=((4e-3, -2e-3), (-9e-3, 6e-3)),
+                 vcm_at_pre=(1e-3, -2e-3)):
     """Two power-down cycles as the wakeup bench writes them."""
     release1 = 2.0e-6
     ready1 = release1 + delays[0]
@@ -43,14 +44,18 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
         clk_points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, VDD),
                        (edge + PERIOD / 2 - EDGE / 2, VDD), (edge + PERIOD / 2 + EDGE / 2, 0.0)]
     corners = [time for time, _ in clk_points]
-    events = [release1, ready1, active_start, power_down2, release2, ready2,
-              (release1 + ready1) / 2, (release2 + ready2) / 2]
+    pre_times = [release1 + delays[0] - 12 * PERIOD, release2 + delays[1] - 12 * PERIOD]
+    events = [release1, ready1, active_start, power_down2, release2, ready2, *pre_times,
+              (pre_times[0] + ready1) / 2, (pre_times[1] + ready2) / 2]
     t = np.unique(np.concatenate((grid, corners, np.add.outer(events, [-EDGE, -EDGE / 2, 0, EDGE / 2, EDGE]).ravel(),
                                   [end])))
 
     columns = {"time": t, "v(clk)": pwl(clk_points, t)}
     columns["v(pd)"] = step([(0, VDD), (release1, 0), (power_down2, VDD), (release2, 0)], t)
     columns["v(ready)"] = step([(0, 0), (ready1, VDD), (power_down2, 0), (ready2, VDD)], t)
+    pre1 = release1 + delays[0] - 12 * PERIOD
+    pre2 = release2 + delays[1] - 12 * PERIOD
+    columns["pre"] = step([(0, VDD), (pre1, 0), (power_down2, VDD), (pre2, 0)], t)
 
     # supply: 9 uA settling then 2 uA in the second power-down, a 600 uA burst right after READY,
     # 150 uA with a clock-rate ripple in the active window, 400 uA after it
@@ -61,6 +66,8 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
     ripple = (t > active_start) & (t < active_end)
     supply[ripple] += 80e-6 * np.sin(2 * np.pi * (t[ripple] - active_start) / PERIOD)
     columns["isupply"] = supply
+    # reference: 5 uA from VREFP while the string is on, 0.05 uA in power-down
+    columns["ireference"] = step([(0, 5e-6), (power_down2, 0.05e-6), (release2, 5e-6)], t)
 
     for index, name in enumerate(("cm1", "cm2")):
         points = [(0, 0.6)]
@@ -80,12 +87,15 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
         points.append((end, 0.32))
         columns[name] = pwl(sorted(points), t)
 
-    vcm_points = [(0, 0.6), (release1, 0.9)]
-    for release, ready, bump in zip((release1, release2), (ready1, ready2), vcm_bumps):
-        middle = (release + ready) / 2
-        vcm_points += [(release, 0.9), (middle - 1e-6, 0.9), (middle, 0.9 + bump), (middle + 1e-6, 0.9),
-                       (ready, 0.9)]
-    vcm_points += [(power_down2 + 1e-6, 0.6), (release2 - 1e-9, 0.6)]
+    # VCM sits at 0.65 V in power-down (string open), settles after each release, and at the PRE
+    # release is off by vcm_at_pre; a bump between the PRE release and READY
+    vcm_points = [(0, 0.65)]
+    for release, pre, ready, bump, error in zip((release1, release2), pre_times, (ready1, ready2), vcm_bumps,
+                                                vcm_at_pre):
+        middle = (pre + ready) / 2
+        vcm_points += [(release, 0.65), (release + 1e-6, 0.9 + error), (pre, 0.9 + error), (pre + 100e-9, 0.9),
+                       (middle - 0.3e-6, 0.9), (middle, 0.9 + bump), (middle + 0.3e-6, 0.9), (ready, 0.9)]
+    vcm_points += [(power_down2 + 1e-6, 0.65)]
     columns["vcm"] = pwl(sorted(vcm_points), t)
     return columns
 
@@ -108,14 +118,41 @@ def test_cm_error_is_the_worst_node_and_cycle(cm_at_ready):
 
 
 @pytest.mark.parametrize("bumps", [(-20e-3, 35e-3), (35e-3, -20e-3), (-35e-3, 20e-3)])
-def test_vcm_excursion_only_during_wakeup(bumps):
+def test_vcm_excursion_only_from_pre_release_to_ready(bumps):
     figures = wakeup.measure(wakeup_waves(vcm_bumps=bumps), VDD)
     assert figures["vcm_excursion_mv"] == pytest.approx(35.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(1e-3, -2e-3), (-2e-3, 1e-3), (2e-3, 0.5e-3)])
+def test_vcm_at_pre_release_is_the_worse_cycle(errors):
+    figures = wakeup.measure(wakeup_waves(vcm_at_pre=errors), VDD)
+    assert figures["vcm_at_pre_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_vcm_at_ready_is_the_worse_cycle():
+    columns = wakeup_waves()
+    t = columns["time"]
+    ready = wakeup.measure(columns, VDD)["ready_us"]
+    assert ready > 0
+    readies = t[np.nonzero(np.diff((columns["v(ready)"] > VDD / 2).astype(int)) == 1)[0] + 1]
+    for index, error in enumerate((-3e-3, 1.5e-3)):
+        near = np.abs(t - readies[index]) < 50e-9
+        columns["vcm"][near] = 0.9 + error
+    figures = wakeup.measure(columns, VDD)
+    assert figures["vcm_at_ready_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_pre_never_released_is_an_error():
+    columns = wakeup_waves()
+    columns["pre"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(MeasureError, match="PRE is not released"):
+        wakeup.measure(columns, VDD)
 
 
 def test_currents_over_their_windows():
     figures = wakeup.measure(wakeup_waves(), VDD)
     assert figures["pd_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["pd_reference_ua"] == pytest.approx(0.05, rel=1e-6)
     assert figures["active_uw"] == pytest.approx(150.0 * VDD, rel=1e-4)
     assert "active_clocks" not in figures
 

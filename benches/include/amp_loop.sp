@@ -1,4 +1,4 @@
-* Fixtures for the integrator loop benches
+* Fixtures for the OTA benches
 
 * static transmission gate of low-Vt devices
 .subckt amp_tg a b on off vdd vss wn=1 wp=1

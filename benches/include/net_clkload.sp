@@ -18,24 +18,24 @@ xi1dn_2 VMID VMID DN DNB VDD VSS tg_large
 * integ2
 xi2t1_1 VLOW VLOW PH1 PH1B VDD VSS tg_min
 xi2b1_1 VMID VMID PH1D PH1DB VDD VSS tg_min
-xi2t2_1 VLOW VLOW PH2 PH2B VDD VSS tg_min
-xi2b2_1 VMID VMID PH2D PH2DB VDD VSS tg_min
+xi2t2_1 VLOW VLOW PH2 PH2B VDD VSS tg_small
+xi2b2_1 VMID VMID PH2D PH2DB VDD VSS tg_small
 xi2t1_2 VLOW VLOW PH1 PH1B VDD VSS tg_min
 xi2b1_2 VMID VMID PH1D PH1DB VDD VSS tg_min
-xi2t2_2 VLOW VLOW PH2 PH2B VDD VSS tg_min
-xi2b2_2 VMID VMID PH2D PH2DB VDD VSS tg_min
+xi2t2_2 VLOW VLOW PH2 PH2B VDD VSS tg_small
+xi2b2_2 VMID VMID PH2D PH2DB VDD VSS tg_small
 
 * summer, both sides
-xsu_u1_1 VMID VMID PH1 PH1B VDD VSS tg_min
-xsu_x1_1 VMID VMID PH1 PH1B VDD VSS tg_min
-xsu_x2_1 VMID VMID PH1 PH1B VDD VSS tg_small
+xsu_u1_1 VMID VMID PH1D PH1DB VDD VSS tg_min
+xsu_x1_1 VMID VMID PH1D PH1DB VDD VSS tg_min
+xsu_x2_1 VMID VMID PH1D PH1DB VDD VSS tg_small
 xsu_u2_1 VMID VMID PH2 PH2B VDD VSS tg_min
 xsu_f12_1 VMID VMID PH2 PH2B VDD VSS tg_min
 xsu_f22_1 VMID VMID PH2 PH2B VDD VSS tg_small
 xsu_t2_1 VMID VMID PH2 PH2B VDD VSS tg_small
-xsu_u1_2 VMID VMID PH1 PH1B VDD VSS tg_min
-xsu_x1_2 VMID VMID PH1 PH1B VDD VSS tg_min
-xsu_x2_2 VMID VMID PH1 PH1B VDD VSS tg_small
+xsu_u1_2 VMID VMID PH1D PH1DB VDD VSS tg_min
+xsu_x1_2 VMID VMID PH1D PH1DB VDD VSS tg_min
+xsu_x2_2 VMID VMID PH1D PH1DB VDD VSS tg_small
 xsu_u2_2 VMID VMID PH2 PH2B VDD VSS tg_min
 xsu_f12_2 VMID VMID PH2 PH2B VDD VSS tg_min
 xsu_f22_2 VMID VMID PH2 PH2B VDD VSS tg_small
