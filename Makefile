@@ -11,13 +11,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/wake_seq/wake_seq.vvp
 LAYOUT := build/layout/integ1.gds
+EXTRACTED := build/extracted/integ1_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 VIN ?= 0.25
 CORNER ?= tt
 
-.PHONY: all netlists sequencer layout layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
-all: netlists sequencer layout venv
+.PHONY: all netlists sequencer layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
+all: netlists sequencer layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
 venv: $(VENV)/.installed
@@ -44,6 +45,13 @@ $(LAYOUT): layout/integ1.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null > build/layout/integ1.log 2>&1
 	@test -s $@ || { tail -20 build/layout/integ1.log; exit 1; }
+
+# Magic's extraction through the sign-off command, with the parallel fingers of each device merged
+# so that the whole-modulator runs simulate one device where the schematic has one
+extracted: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUT) $(NETLISTS) tools/merge_fingers.py
+	signoff extract signoff/integ1.toml integ1
+	python3 tools/merge_fingers.py build/extracted/integ1.spice $@
 
 # picture of the layout for the documents
 layout-png: $(LAYOUT)

@@ -114,3 +114,114 @@ Second review
      - ``mean_error`` is the absolute value; the signed error is printed apart as
        ``signed_error``.
      - ``tests/test_dc.py`` checks errors of both signs and a stuck-low bitstream.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read at its review with the decks and logs of one clean-clone CI run,
+and three runs were repeated by hand with more nodes saved. Its findings are about what the
+figures can and cannot show, and about a few moderate circuit faults. Each row names the run
+that now covers it; figures marked extracted come from the drawn first integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Mismatch was off in every ``dc`` run, so the symmetric circuit read zero offset by
+       construction and "offset untrimmed" was untested.
+     - serious
+     - ``psrr`` runs with mismatch (4 fixed-seed samples at every corner) and prints the
+       modulator's input-referred offset, the fit's constant over its gain, as ``offset_fs``.
+     - Row ``offset`` (at most 0.02 FS, samples = 4, every corner); ``tests/test_psrr.py``
+       reads back offsets of each sign. Figures: RESULT_OFFSET.
+   * - R2
+     - The ``psrr`` fit covered 0.75 of a ripple period and its residual was larger than the
+       ripple term of a 50 dB circuit, so the figure read the fit's floor. The ripple amplitude
+       was assumed.
+     - serious
+     - The fit covers exactly 256 increments, one ripple period; the ripple is measured from
+       v(vdd); the fit's own floor is printed as ``floor_db`` and the bench's tolerance was
+       chosen so that it lies 10 dB or more above 50 dB.
+     - Row ``psrr_floor`` (at least 60 dB, samples = 4, every corner); ``tests/test_psrr.py``
+       reads a 50 dB case with the bench's real residual within 1 dB and fails a file shorter
+       than one period. Figures: RESULT_PSRR.
+   * - R3
+     - The reltol of 3e-3 of the whole-modulator decks rested on one bit at the window's edge.
+     - serious
+     - ``make reltol-check`` repeats ``dc`` at reltol 1e-4 at tt and ss_cold on -0.5 and
+       +0.5 FS from the same decks and compares the bitstreams bit by bit and the first
+       integrator's fitted gain and offset (``dsm_measure.tolerance``).
+     - The recorded run is in the whole-modulator tolerance note (doc/tolerance.md).
+       RESULT_RELTOL
+   * - R4
+     - Both power-down releases of ``wakeup`` fell 3.9 ns before a CLK edge, the best phase,
+       and the run ended 13.3 us after the second release.
+     - moderate
+     - Both releases now fall 2 ns after a rising edge, just after the synchroniser has
+       sampled, and the run goes on 48 clocks (18.75 us) past the second release.
+     - ``wakeup`` at every corner: ``ready_us`` 11.72 at tt (schematic), one clock more than
+       the best phase gave.
+   * - R5
+     - Nothing held the ratio of the loop crossing to the OTA crossing; OTA2's was 8.8 % from
+       its feedback factor at ss_cold.
+     - moderate
+     - The loop benches print ``crossing_error``. On the real integ2 the error was 6.8 % at
+       ss_cold, caused by Cs2's phase-2 switches (tg_min, a pole near 17 MHz), which are now
+       tg_small.
+     - Rows ``ota1_crossing_error`` and ``ota2_crossing_error`` (at most 5 %, every corner):
+       OTA2 0.033, 0.011 and 0.039 at tt, ss_cold and ff_hot (schematic); OTA1 0.018 at tt
+       (extracted).
+   * - R6
+     - The summer's bottom plates opened on PH1, before the comparator fired, so its kickback
+       landed on a floating node of 35 to 40 fF.
+     - moderate
+     - The summer's phase-1 switches follow PH1D, so the bottom plates stay driven through
+       the decision.
+     - ``summer_kick`` (clock generator, summer and comparator) with the row ``summer_kick``
+       (at most 20 mV): the common-mode kick on the top plates is 13.9 mV at tt, and 40.2 mV
+       with the plates on PH1 (a copy of the deck). The clock generator row
+       ``clock_delayed_gap`` holds PH1D's fall ahead of PH2.
+   * - R7
+     - Comparator PMOS at L = 0.15 leaked about 0.3 uA at ff_hot in power-down.
+     - moderate
+     - Every comparator PMOS is at L = 0.25.
+     - ``pd_ua`` of ``wakeup`` at ff_hot: RESULT_PD.
+   * - R8
+     - The sequencer's clock gate is an inferred latch and AND gate.
+     - moderate
+     - Not changed yet; the kit's clock-gate cell comes with the sequencer's flow.
+     - None yet; the sequencer's flow is not built.
+   * - R9
+     - The leaf schematics were written by a Python generator; some net names were clipped, and
+       switches.spice was included twice per deck.
+     - moderate
+     - The xschem files are the sources and the generator is gone. The clipped nets were
+       renamed (ph1_drive, ph2d_copy, dp_copy, dn_nand, q_stack and the like), and every deck
+       includes switches.spice once.
+     - ``make netlists`` on a clean clone; every bench that uses the cells.
+   * - R10
+     - ``ota1_loop`` built its own copy of the integrator network, so after drawing it would
+       not have measured the drawn block.
+     - serious
+     - ``ota1_loop`` and ``ota2_loop`` instantiate integ1 and integ2 themselves, held in phase 2
+       by static controls, and take the OTA gain and both loop gains from injections at the
+       labelled nets gp, gn, cmc and the outputs, without breaking a wire. ``ota1_noise``
+       still builds its own network around the OTA; it reports the OTA's input-referred
+       flicker, which does not depend on the switch sizes.
+     - ``ota1_loop`` on the extracted integ1 in both configurations: ``ugf_mhz`` 27.8, 31.7 and
+       26.2 MHz at tt, ss_cold and ff_hot. ``cm_pm_deg`` is taken on the extracted block too.
+   * - R11
+     - The VCM string drew 4.9 uA from VREFP in power-down.
+     - moderate
+     - Switches at both ends of the string open it in power-down.
+     - ``wakeup`` prints ``pd_reference_ua`` (row ``pd_reference_current``, at most 0.1 uA) and
+       VCM at READY (row ``wakeup_vcm``, at most 5 mV): RESULT_VCM. It also prints VCM at the
+       PRE release, 34 mV high at tt, because the CMFB's C1 pumps charge into VCM while the
+       output common mode runs open loop during the hold. That pump is older than this change,
+       the common mode at READY still meets its row, and no fix has been made yet.

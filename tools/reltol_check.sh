@@ -18,7 +18,7 @@ run_pair() {
     rm -f "$folder/tight/dc.txt" "$folder/tight/run.log"
     sed -i 's/^\.options reltol=3e-3$/.options reltol=1e-4/' "$folder/tight/run.sp"
     grep -q '^\.options reltol=1e-4$' "$folder/tight/run.sp"
-    sed -n 's/^\.param vdd=\(.*\)$/\1/p' "$deck/run.sp" > "$out/$corner/vdd"
+    sed -n "s/^\.param vdd=\(.*\)$/\1/p" "$deck/run.sp" | head -n 1 > "$out/$corner/vdd"
     (cd "$folder/tight" && SPICE_USERINIT_DIR="$(realpath "../signoff/spice")" ngspice -b run.sp > run.log 2>&1)
     [ -f "$folder/tight/dc.txt" ]
 }

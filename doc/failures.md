@@ -26,6 +26,50 @@ input common mode was still 56 to 106 mV from VCMI at READY (wakeup bench, all t
 is now a 20 uA copy into about 15 kOhm, which recovers in well under a microsecond, and the
 wakeup bench prints the input common mode at READY against a row of its own (4.5 to 18.5 mV).
 
+**OTA2 crossing ratio off its feedback factor.** With OTA2's loop bench on the real integ2, the
+ratio of the loop crossing to the OTA crossing was 6.8 % from the feedback factor of the
+capacitances at ss_cold. Cs2's phase-2 switches were tg_min (about 37 kOhm with 0.25 pF, a pole
+near 17 MHz), which lifted the feedback factor from 0.70 to 0.80 at the 31.6 MHz loop crossing.
+They are now tg_small, and the error reads 0.033, 0.011 and 0.039 at tt, ss_cold and ff_hot.
+
+**Loop gain counted the feedforward through Ci as amplifier gain.** Taken at the integrator's own
+pins with a current into the OTA inputs, v(out)/v(in) includes the current that Ci feeds forward,
+so it crossed 1 at 120 to 637 MHz and gave a margin of about 52 deg. The loop benches now take the
+impedance matrix at the OTA's inputs and outputs from two injections and compute the return ratio
+of the OTA's own transadmittance.
+
+**OTA copy servoed onto the rail.** A common-mode servo of gain 100 on the OTA copy that gives the
+input capacitance put its outputs at 1.96 V at ff_hot. A gain of 10 holds them at 0.9 V, and the
+benches print the copy's output common mode.
+
+## First integrator layout
+
+**MIM spacing.** The array's metal-3 tracks were 0.8 um from the MIM bottom plates, against 1.2 um
+from a bottom plate and 1.34 um from the MIM plate (capm.2b, capm.11). The tracks moved 1.5 um away
+and the row pitch grew to 27.4 um.
+
+**Latch-up spacing.** Devices in the middle of the 80 um blocks were more than 15 um from a tap
+(LU.2, LU.3). Every row now has a tap line.
+
+**Array over the spine.** After the trunk list was reordered, the array was still placed from a
+trunk that was no longer the last one, so it overlapped the metal-3 spine. It is now placed from the
+last trunk.
+
+**Unity-gain frequency lost to wiring.** The first extraction gave 25.6 MHz at tt against 35.4 MHz
+on the schematic. FOLDN and FOLDP coupled by 75 fF through adjacent buses, and each output coupled
+about 80 fF into the opposite input through the tsp and tsn tracks. Quiet nets now separate signal
+nets, the two sides of the array are split by the VSS track, and inner trunks stop where their net
+ends, which gives 27.8 MHz at tt.
+
+## Wake-up and references
+
+**VCM pumped during the hold.** With the VCM string now open in power-down, the wakeup bench prints
+VCM at the PRE release. It reads 34 mV high at tt, although the string itself settles within a
+microsecond of the release. During the hold the outputs are shorted but their common mode runs
+open loop, up to 1.79 V, and each clock the CMFB's C1 carries charge from the outputs into VCM,
+about 1 uA into the string's 25 kOhm. VCM is back within 1.4 mV by READY and the output common
+mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see the design review).
+
 ## Comparator
 
 **Latch loading the StrongARM unequally.** With the NAND latch wired straight onto the StrongARM outputs, its held state loaded the two sides differently, and every 1 mV decision went the same way (held at ss_cold, flipped at tt). Equal two-inverter buffers with a low-threshold first stage now sit between them.
