@@ -50,7 +50,7 @@ $(LAYOUT): layout/integ1.tcl
 # so that the whole-modulator runs simulate one device where the schematic has one
 extracted: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT) $(NETLISTS) tools/merge_fingers.py
-	signoff extract signoff/integ1.toml integ1
+	signoff extract -D own_extraction= --out build/run/extract signoff/integ1.toml integ1
 	python3 tools/merge_fingers.py build/extracted/integ1.spice $@
 
 # picture of the layout for the documents

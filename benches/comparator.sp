@@ -1,4 +1,4 @@
-* comparator: +1 mV and -1 mV from the summer's impedance, in alternate clocks and then in pairs
+* comparator: input offset, then +1 mV and -1 mV about it from the summer's impedance, in alternate clocks and then in pairs
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,9 +17,13 @@ vsn sn vss PWL(0n 0.8995 315.312n 0.8995 316.312n 0.9005 705.938n 0.9005 706.938
 + 2268.44n 0.9005 2269.44n 0.8995 2659.06n 0.8995 2660.06n 0.9005 3049.69n 0.9005 3050.69n 0.8995
 + 3830.94n 0.8995 3831.94n 0.9005 4612.19n 0.9005 4613.19n 0.8995 5393.44n 0.8995 5394.44n 0.9005)
 
+* offset search, then the offset during the timed decisions
+voffp spo sp 0
+voffn sno sn 0
+
 * summer: 0.65 pF per side behind its 12 kOhm switch (8 ns)
-rsp sp inp 12k
-rsn sn inn 12k
+rsp spo inp 12k
+rsn sno inn 12k
 csp inp vss 0.65p
 csn inn vss 0.65p
 
@@ -32,18 +36,54 @@ cqb qb vss 10f
 * a 1 mV decision needs node accuracy well below 1 mV
 .options reltol=1e-5
 .csparam supply={vdd}
-.save v(clk) v(q) v(qb) v(inp) v(inn) v(sp) v(sn) i(vdd)
+.save v(clk) v(q) v(qb) v(inp) v(inn) v(spo) v(sno) i(vdd)
 .tran 0.1n 6.4u 0 0.5n
 
 .control
+* Input offset by bisection over +/-64 mV in 12 single decisions, each a fresh run with the
+* +1 mV of the first pulse level plus the search voltage. Each trial's plot is dropped after its
+* decision, since vectors live in their own plot.
+let low = -64m
+let high = 64m
+let step = 0
+set base_plot = $curplot
+while step lt 12
+  let trial = (low + high) / 2
+  let trial_p = trial / 2
+  let trial_n = -trial / 2
+  alter voffp dc = $&trial_p
+  alter voffn dc = $&trial_n
+  tran 0.1n 220n 0 0.5n
+  meas tran q_trial find v(q) at=200n
+  set decision = "$&q_trial"
+  set trial_plot = $curplot
+  setplot $base_plot
+  destroy $trial_plot
+  let q_decision = $decision
+  if q_decision gt supply / 2
+    let high = trial
+  else
+    let low = trial
+  end
+  let step = step + 1
+end
+let offset = (low + high) / 2 + 1m
+let offset_signed_mv = offset * 1e3
+let offset_mv = abs(offset_signed_mv)
+
+* the timed decisions are taken 1 mV either side of the offset, so every sample can run them
+let offset_p = offset / 2
+let offset_n = -offset / 2
+alter voffp dc = $&offset_p
+alter voffn dc = $&offset_n
 run
 let period = 390.625n
 let qd = v(q) - v(qb)
 let settled = 0.8 * supply
 let settled_low = -0.8 * supply
 let half = supply / 2
-let kick = (v(inp) - v(inn)) - (v(sp) - v(sn))
-let kick_cm = (v(inp) + v(inn) - v(sp) - v(sn)) / 2
+let kick = (v(inp) - v(inn)) - (v(spo) - v(sno))
+let kick_cm = (v(inp) + v(inn) - v(spo) - v(sno)) / 2
 let errors = 0
 let worst = 0
 let kickback = 0
@@ -107,5 +147,5 @@ let stop = 100n + 9 * period
 meas tran i_supply avg i(vdd) from=$&start to=$&stop
 let iavg_ua = -i_supply * 1e6
 
-print decision_ns errors iavg_ua kickback_mv kickback_cm_mv
+print decision_ns errors iavg_ua kickback_mv kickback_cm_mv offset_mv offset_signed_mv
 .endc

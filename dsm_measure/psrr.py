@@ -1,8 +1,10 @@
-"""Supply rejection of the first integrator from its per-clock increments (python3 -m dsm_measure.psrr).
+"""Supply rejection and input offset of the first integrator from its per-clock increments (python3 -m dsm_measure.psrr).
 
-The increment dx1[n] = x1[n+1] - x1[n] is fitted as
-    dx1[n] = g (u[n] - v[n]) + d + s sin(2 pi f t[n]) + c cos(2 pi f t[n])
-so the quantisation error drops out and the ripple, referred to the input, is sqrt(s^2 + c^2) / g.
+Over exactly one ripple period of 256 clocks, the increment dx1[n] = x1[n+1] - x1[n] is fitted as
+    dx1[n] = g (u[n] - v[n]) + d + s sin(2 pi f t[n]) + c cos(2 pi f t[n]) - e x1[n]
+so the quantisation error drops out, and the leak e of the integrator (finite amplifier gain) is
+kept out of the residual. The ripple referred to the input is sqrt(s^2 + c^2) / g and the offset is
+d / g. The supply ripple is fitted at the same frequency and instants from v(vdd).
 """
 
 import sys
@@ -10,58 +12,98 @@ import sys
 import numpy as np
 
 from . import cli
-from .waves import MeasureError, column, rising_edges, sample
+from .waves import MeasureError, column, falling_edges, rising_edges, sample
 
-START_EDGE = 8
-MIN_CLOCKS = 16
+CLOCKS = 256
+HOLD = 5e-9
 
 
-def measure(columns, vdd, ripple_v=0.02, ripple_hz=10e3, full_scale=0.5, path="psrr.txt"):
+def _fit(basis, values):
+    """Least-squares coefficients, their standard errors and the residual."""
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    freedom = len(values) - basis.shape[1]
+    variance = float(residual @ residual) / freedom
+    errors = np.sqrt(variance * np.diag(np.linalg.inv(basis.T @ basis)))
+    return coefficients, errors, residual
+
+
+def measure(columns, vdd, ripple_hz=10e3, full_scale=0.5, path="psrr.txt"):
     t = column(columns, "time", path)
     clk = column(columns, "v(clk)", path)
     x1 = column(columns, "x1", path)
     u = column(columns, "u", path)
     dout = column(columns, "v(dout)", path)
+    supply = column(columns, "v(vdd)", path)
     threshold = vdd / 2
 
-    edges = rising_edges(t, clk, threshold)[START_EDGE - 1:]
-    if edges.size < MIN_CLOCKS + 1:
-        raise MeasureError(f"{path}: {edges.size} rising CLK edges from the {START_EDGE}th, "
-                           f"{MIN_CLOCKS + 1} needed")
+    # x1 is taken at the end of phase 1, just before each falling CLK edge, where it is held
+    # steady. The decision of that edge is read just before the next rising edge, because DOUT
+    # can glitch on the rising edge itself.
+    falling = falling_edges(t, clk, threshold)
+    falling = falling[falling - HOLD > t[0]]
+    if falling.size < CLOCKS + 1:
+        raise MeasureError(f"{path}: {falling.size} falling CLK edges, {CLOCKS + 1} needed "
+                           f"for {CLOCKS} increments")
+    falling = falling[:CLOCKS + 1]
+    periods = (falling[-1] - falling[0]) * ripple_hz
+    if abs(periods - 1) > 1e-3:
+        raise MeasureError(f"{path}: {CLOCKS} clocks span {periods:.4f} ripple periods, not one")
+    rising = rising_edges(t, clk, threshold)
+    index = np.searchsorted(rising, falling[:-1])
+    if index[-1] >= rising.size or np.any(rising[np.minimum(index, rising.size - 1)] >= falling[1:]):
+        raise MeasureError(f"{path}: a clock without a rising CLK edge")
+    rising = rising[index]
 
     # per-clock quantities in full scale
-    t_n = edges[:-1]
-    x = sample(t, x1, edges) / full_scale
+    t_n = falling[:-1]
+    x = sample(t, x1, falling - HOLD) / full_scale
     dx1 = np.diff(x)
     u_n = sample(t, u, t_n) / full_scale
-    v_n = np.where(sample(t, dout, edges[1:]) > threshold, 1.0, -1.0)
-
-    # least squares
+    v_n = np.where(sample(t, dout, rising - HOLD) > threshold, 1.0, -1.0)
     phase = 2 * np.pi * ripple_hz * t_n
-    basis = np.column_stack((u_n - v_n, np.ones_like(t_n), np.sin(phase), np.cos(phase)))
-    coefficients, *_ = np.linalg.lstsq(basis, dx1, rcond=None)
-    g, _, s, c = coefficients
-    residual = dx1 - basis @ coefficients
+    sine, cosine = np.sin(phase), np.cos(phase)
+
+    # ripple on the supply
+    supply_fit, _, _ = _fit(np.column_stack((np.ones_like(t_n), sine, cosine)), sample(t, supply, t_n))
+    ripple_v = float(np.hypot(supply_fit[1], supply_fit[2]))
+    if ripple_v < 1e-4:
+        raise MeasureError(f"{path}: {ripple_v * 1e3:.3g} mV of {ripple_hz:.4g} Hz ripple on v(vdd)")
+
+    # increments of x1
+    basis = np.column_stack((u_n - v_n, np.ones_like(t_n), sine, cosine, -x[:-1]))
+    (g, d, s, c, leak), errors, residual = _fit(basis, dx1)
     if g <= 0:
         raise MeasureError(f"{path}: fitted gain {g:.3g} is not positive (check DOUT polarity and x1 sign)")
 
+    # The floor is the ripple that the residual alone would leave in the fit. The residual of a
+    # simulated integrator is not white, so its amplitude in the eight bins above the ripple's
+    # counts as well as the least-squares error, whichever is larger.
+    spectrum = np.abs(np.fft.rfft(residual)) * 2 / CLOCKS
+    floor_term = max(np.hypot(errors[2], errors[3]), np.sqrt(np.mean(spectrum[2:10] ** 2)))
     input_ripple = np.hypot(s, c) / g * full_scale
+    floor_ripple = floor_term / g * full_scale
     if input_ripple == 0:
         raise MeasureError(f"{path}: no ripple in the increments of x1")
+    offset = d / g
     return {
         "psrr_db": 20 * np.log10(ripple_v / input_ripple),
+        "floor_db": 20 * np.log10(ripple_v / floor_ripple),
+        "offset_fs": abs(offset),
+        "offset_signed_fs": offset,
+        "ripple_mv": ripple_v * 1e3,
         "gain_b1": g,
+        "leak": leak,
         "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
     }
 
 
 def main():
     vdd = cli.parameter("vdd", 1.8)
-    ripple_v = cli.parameter("ripple", 0.02)
     ripple_hz = cli.parameter("fripple", 10e3)
     full_scale = cli.parameter("full_scale", 0.5)
     path, columns = cli.wave_file("psrr.txt")
-    for name, value in measure(columns, vdd, ripple_v, ripple_hz, full_scale, path).items():
+    for name, value in measure(columns, vdd, ripple_hz, full_scale, path).items():
         cli.report(name, value)
 
 

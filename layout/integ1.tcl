@@ -108,20 +108,29 @@ proc place {cell x y flip} {
 # Wiring between blocks: every net has a vertical metal 3 trunk in the spine between the
 # transistor blocks on the left and the capacitor array on the right.
 # Quiet nets (supplies, biases, references, clocks) sit between the signal trunks.
-set nets {VSS VDD gp VBP gn VBPC OUTP VBNC OUTN VREF FOLDN VCMI FOLDP VCM TAIL INP TOPN INN
-    TOPP VREFP cmc VREFN tsp C2P tsn C2N bsp C1PA bsn C1PB C1NA C1NB
-    PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB RST RSTB PRE PREB}
+# The common-mode feedback's own nets sit between the VSS and VDD trunks, which shield them
+# from the nets that switch every clock, because a few fF of such coupling moves the output
+# common mode by tens of mV.
+set nets {VSS C2P C1PA C1PB cmc C1NB C1NA C2N VDD gp VBP gn VBPC OUTP VBNC OUTN VREF FOLDN
+    VCMI FOLDP VCM TAIL INP TOPN INN TOPP VREFP tsp VREFN tsn RST bsp RSTB bsn
+    PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB PRE PREB}
 set quiet {VSS VDD VBP VBPC VBNC VREF VCMI VCM INP INN VREFP VREFN
     PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB RST RSTB PRE PREB}
 # The spine starts clear of the widest block, the sinks (82 um).
 set spine_x 88.0
-set pitch 1.2
 
+# trunks 0.7 um apart, edge to edge
 proc trunk_x {net} {
-    global nets spine_x pitch
-    set i [lsearch -exact $nets $net]
-    if {$i < 0} {error "no trunk for $net"}
-    return [expr {$spine_x + 1.0 + $i*$pitch + ($i > 1 ? 1.6 : ($i == 1 ? 0.8 : 0))}]
+    global nets spine_x
+    if {[lsearch -exact $nets $net] < 0} {error "no trunk for $net"}
+    set x $spine_x
+    set last 0
+    foreach other $nets {
+        set w [trunk_width $other]
+        set x [expr {$x + $last/2.0 + 0.7 + $w/2.0}]
+        if {$other eq $net} {return $x}
+        set last $w
+    }
 }
 
 proc trunk_width {net} {expr {$net eq "VDD" || $net eq "VSS" ? 1.4 : 0.5}}
@@ -305,23 +314,27 @@ load integ1
 set cursor 0
 set left_x 2.0
 
-# switches of the integrator, one column each: name A B EN ENB size
+# switches of the integrator, one column each: name A B EN ENB size.
+# The output reset sits between xs2tp and xs2tn, so that the buses run gn, OUTP, OUTN, gp
+# and neither output's bus lies beside the other side's gate.
 set switches {
     xs1tp tsp VCMI PH1 PH1B l   xs1tn tsn VCMI PH1 PH1B l
     xs1bp bsp INP PH1D PH1DB l  xs1bn bsn INN PH1D PH1DB l
-    xs2tp tsp gn PH2 PH2B l     xs2tn tsn gp PH2 PH2B l
+    xs2tp tsp gn PH2 PH2B l     xrsto OUTP OUTN RST RSTB m  xs2tn tsn gp PH2 PH2B l
     xdpp bsp VREFP DP DPB l     xdpn bsn VREFN DP DPB l
     xdnp bsp VREFN DN DNB l     xdnn bsn VREFP DN DNB l
-    xrsto OUTP OUTN RST RSTB m  xrstp gp VCMI RST RSTB m  xrstn gn VCMI RST RSTB m
+    xrstp gp VCMI RST RSTB m    xrstn gn VCMI RST RSTB m
 }
-# switches of the common-mode feedback
+# Switches of the common-mode feedback: P side, cmc, N side. The buses follow the same order,
+# so that each output's bus lies away from the other side's capacitor nets.
 set cmfb_switches {
-    op OUTP C2P PREB PRE m      on OUTN C2N PREB PRE m
-    pp C2P VCM PRE PREB x       pn C2N VCM PRE PREB x     pr cmc VREF PRE PREB r
-    ap1 OUTP C1PA PH1 PH1B x    bp1 cmc C1PB PH1 PH1B x
-    an1 OUTN C1NA PH1 PH1B x    bn1 cmc C1NB PH1 PH1B x
-    ap2 VCM C1PA PH2 PH2B x     bp2 VREF C1PB PH2 PH2B x
-    an2 VCM C1NA PH2 PH2B x     bn2 VREF C1NB PH2 PH2B x
+    op OUTP C2P PREB PRE m      pp C2P VCM PRE PREB x
+    ap1 OUTP C1PA PH1 PH1B x    ap2 VCM C1PA PH2 PH2B x
+    bp2 VREF C1PB PH2 PH2B x    bp1 cmc C1PB PH1 PH1B x
+    pr cmc VREF PRE PREB r
+    bn1 cmc C1NB PH1 PH1B x     bn2 VREF C1NB PH2 PH2B x
+    an2 VCM C1NA PH2 PH2B x     pn C2N VCM PRE PREB x
+    an1 OUTN C1NA PH1 PH1B x    on OUTN C2N PREB PRE m
 }
 
 # A bank of transmission gates: the NMOS row (flipped) under the PMOS row, each row in its ring
@@ -342,6 +355,10 @@ proc bank {list} {
     ring n $left_x [expr {[lindex $prow 0] - 1.0}] [expr {[lindex $prow 2] + 1.5}] [expr {[lindex $prow 1] + 0.2}] VDD [expr {[lindex $prow 1] + 0.2 - 0.6}]
     set cursor [expr {$cursor + 2.0}]
 }
+
+# The common-mode feedback's switches go at the bottom, beside its own capacitors and under
+# the sinks that cmc drives, so that its nets stay short and far from the input switches.
+bank $cmfb_switches
 
 # OTA sinks and NMOS cascodes: sinks in a checkerboard of two-finger units, sources on VSS
 set a {nsink cmc VSS FOLDN}
@@ -376,7 +393,6 @@ ring n $left_x [expr {$y0 - 1.0}] [expr {$right + 1.5}] [expr {$cursor + 0.2}] V
 set cursor [expr {$cursor + 3.0}]
 
 bank $switches
-bank $cmfb_switches
 set left_top $cursor
 
 # Capacitor array: Cs1 (A, B) and Ci1 (C, D) of both sides in a 6 x 6 common-centroid core,

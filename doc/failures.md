@@ -42,6 +42,26 @@ of the OTA's own transadmittance.
 input capacitance put its outputs at 1.96 V at ff_hot. A gain of 10 holds them at 0.9 V, and the
 benches print the copy's output common mode.
 
+## Supply rejection and offset benches
+
+**x1 sampled while it settled.** The first psrr fit took x1 at the rising CLK edge, where the
+first integrator is still settling from phase 2, which alone left a residual of 3.6e-4 FS a clock.
+x1 is now taken 5 ns before each falling edge, at the end of phase 1, where it is held.
+
+**Summer on the wrong phase in the psrr deck.** The psrr deck first drove the summer's bottom
+plates from PH1, as the modulator did before the summer moved to PH1D. At ff_hot two of four
+mismatch samples then had a single clock whose x1 increment was about 0.06 FS off, which pulled
+the fit's floor to 40 dB. With the summer on PH1D, as in the modulator, the same sample reads
+68.4 dB with a floor of 64.0 dB and no outlying clock.
+
+**Non-white residual.** The least-squares error of the ripple terms alone read the fit's floor up
+to 4 dB too high, because the residual of a simulated integrator is not white. The floor now also
+takes the residual's amplitude in the eight bins above the ripple, whichever is larger.
+
+**Comparator offset.** With mismatch on, the StrongARM's W/L 2/0.15 input pair gives input offsets
+of 6 to 35 mV over the four fixed-seed samples, against a 15 mV row of the project's own. A larger
+pair would also raise the kickback on the summer; no change has been made yet (see the open items).
+
 ## First integrator layout
 
 **MIM spacing.** The array's metal-3 tracks were 0.8 um from the MIM bottom plates, against 1.2 um
