@@ -139,7 +139,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
      - ``psrr`` runs with mismatch (4 fixed-seed samples at every corner) and prints the
        modulator's input-referred offset, the fit's constant over its gain, as ``offset_fs``.
      - Row ``offset`` (at most 0.02 FS, samples = 4, every corner); ``tests/test_psrr.py``
-       reads back offsets of each sign. Figures: RESULT_OFFSET.
+       reads back offsets of each sign. Figures on the extracted integ1: 0.0005 to 0.0091 FS over the 12 runs (the run behind the README table).
    * - R2
      - The ``psrr`` fit covered 0.75 of a ripple period and its residual was larger than the
        ripple term of a 50 dB circuit, so the figure read the fit's floor. The ripple amplitude
@@ -150,7 +150,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
        chosen so that it lies 10 dB or more above 50 dB.
      - Row ``psrr_floor`` (at least 60 dB, samples = 4, every corner); ``tests/test_psrr.py``
        reads a 50 dB case with the bench's real residual within 1 dB and fails a file shorter
-       than one period. Figures: RESULT_PSRR.
+       than one period. Figures on the extracted integ1: 33.9 to 64.5 dB with floors of 39.9 to 64.1 dB, so the psrr row is not met yet and stands in the open items with its cause not found.
    * - R3
      - The reltol of 3e-3 of the whole-modulator decks rested on one bit at the window's edge.
      - serious
@@ -158,7 +158,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
        +0.5 FS from the same decks and compares the bitstreams bit by bit and the first
        integrator's fitted gain and offset (``dsm_measure.tolerance``).
      - The recorded run is in the whole-modulator tolerance note (doc/tolerance.md).
-       RESULT_RELTOL
+       The offset moved by at most 1.1e-6 FS and the gain by 1.2e-4, so 3e-3 was kept.
    * - R4
      - Both power-down releases of ``wakeup`` fell 3.9 ns before a CLK edge, the best phase,
        and the run ended 13.3 us after the second release.
@@ -191,7 +191,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
      - Comparator PMOS at L = 0.15 leaked about 0.3 uA at ff_hot in power-down.
      - moderate
      - Every comparator PMOS is at L = 0.25.
-     - ``pd_ua`` of ``wakeup`` at ff_hot: RESULT_PD.
+     - ``pd_ua`` of ``wakeup`` at ff_hot: 0.15 uA on the extracted integ1, against 0.38 uA before.
    * - R8
      - The sequencer's clock gate is an inferred latch and AND gate.
      - moderate
@@ -221,7 +221,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
      - moderate
      - Switches at both ends of the string open it in power-down.
      - ``wakeup`` prints ``pd_reference_ua`` (row ``pd_reference_current``, at most 0.1 uA) and
-       VCM at READY (row ``wakeup_vcm``, at most 5 mV): RESULT_VCM. It also prints VCM at the
+       VCM at READY (row ``wakeup_vcm``, at most 5 mV): 1.1 mV at ff_hot, 1.0 at tt, 0.9 at ss_cold on the extracted integ1. It also prints VCM at the
        PRE release, 34 mV high at tt, because the CMFB's C1 pumps charge into VCM while the
        output common mode runs open loop during the hold. That pump is older than this change,
        the common mode at READY still meets its row, and no fix has been made yet.
