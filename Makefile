@@ -16,6 +16,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 VIN ?= 0.25
 CORNER ?= tt
+# parallel simulations of the sign-off run; more than four on one machine slow each run down
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: all netlists sequencer layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
 all: netlists sequencer layout extracted venv
@@ -89,7 +91,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	  echo "Pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: pytest signoff
