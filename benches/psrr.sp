@@ -12,9 +12,11 @@
 .param tsave={14*tclk}
 .param tstop={tsave + 257*tclk}
 
-* Gear with a loose charge tolerance takes few points on the clock edges, while reltol keeps each
-* point's solution tight (about 50 points a clock).
-.options reltol=1e-3 method=gear chgtol=5e-13
+* The comparator's latch nodes hold a few fC, so chgtol must stay below that. Steps are also
+* held to 5 ns, because a step of more than about 20 ns into a CLK edge is followed by one long
+* step across it, which can land the settled latch in its other state and flip DOUT and the DAC
+* with no input to drive them.
+.options reltol=1e-3 method=gear chgtol=1e-15
 
 .include $ROOT/spice/switches.spice
 .include $ROOT/spice/integ1.spice
@@ -107,7 +109,7 @@ cw_preb preb 0 30f
 * latch at a defined state before the first decision
 .ic v(d)=0 v(db)={vdd}
 
-.tran 10n {tstop} {tsave} 100n
+.tran 10n {tstop} {tsave} 5n
 .save v(clk) v(dout) v(inp) v(inn) v(x1p) v(x1n) v(vdd)
 
 .control

@@ -56,7 +56,7 @@ meas tran diff_kick_max max diff_kick from=tcmp to=tplates
 meas tran d_high find v(d) at=tplates
 let kick_cm_mv = cm_kick_max * 1000
 let kick_diff_mv = diff_kick_max * 1000
-let decision_ok = d_high > half
+let decision_ok = d_high gt half
 let plates_after_clock_ns = (tplates - tcmp) * 1e9
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_diff_mv = $&kick_diff_mv"

@@ -111,9 +111,11 @@ proc place {cell x y flip} {
 # The common-mode feedback's own nets sit between the VSS and VDD trunks, which shield them
 # from the nets that switch every clock, because a few fF of such coupling moves the output
 # common mode by tens of mV.
+# Both bottom-plate trunks have only static neighbours (RST, RSTB, PRE). Next to PH1, bsn took
+# 17 fF from it, and the part of that kick left on Cs1 when S1 opens follows the supply.
 set nets {VSS C2P C1PA C1PB cmc C1NB C1NA C2N VDD gp VBP gn VBPC OUTP VBNC OUTN VREF FOLDN
-    VCMI FOLDP VCM TAIL INP TOPN INN TOPP VREFP tsp VREFN tsn RST bsp RSTB bsn
-    PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB PRE PREB}
+    VCMI FOLDP VCM TAIL INP TOPN INN TOPP VREFP tsp VREFN tsn RST bsp RSTB bsn PRE PREB
+    PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB}
 set quiet {VSS VDD VBP VBPC VBNC VREF VCMI VCM INP INN VREFP VREFN
     PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB RST RSTB PRE PREB}
 # The spine starts clear of the widest block, the sinks (82 um).

@@ -54,13 +54,41 @@ mismatch samples then had a single clock whose x1 increment was about 0.06 FS of
 the fit's floor to 40 dB. With the summer on PH1D, as in the modulator, the same sample reads
 68.4 dB with a floor of 64.0 dB and no outlying clock.
 
+**Latch flips in the supply-rejection deck.** At ff_hot the psrr fit read 34 to 43 dB on the
+extracted integrator and 35 dB on one schematic sample. In 8 to 34 % of the clocks the
+comparator's latch changed state in a single time step at the rising CLK edge, with its inputs
+steady and no device able to drive it, so DOUT and the DAC swapped references inside phase 2 and
+that clock's increment of x1 was up to 0.11 FS off. The deck's charge tolerance (5e-13 C) was
+about a hundred times the charge on a latch node, and with a tighter one the flips still followed
+every step of more than 20 ns into a CLK edge. The deck now runs at a charge tolerance of 1e-15 C
+with steps of at most 5 ns, which leaves no flip in the four ff_hot samples and a residual of
+about 5e-5 FS a clock, at about four times the run time. The whole-modulator decks run the
+trapezoidal rule with 10 ns steps, and none of their bitstreams shows such a flip after READY
+(see the whole-modulator tolerance note). The earlier note on the summer's phase in this deck may
+have seen the same fault, since its deck change also moved the flips.
+
+**Clock trunk beside a bottom plate.** With the flips gone, the extracted integrator still read
+only 50.7 to 51.6 dB at ff_hot, with a ripple term nearly equal in every mismatch sample. The
+spine of the layout placed the bsn trunk next to PH1, which coupled 16.9 fF into bsn against
+0.55 fF into bsp. PH1 swings the supply, so the part of its kick left on Cs1 when S1 opens
+follows the ripple. Deleting that one capacitor from the extracted netlist raised sample 1 from
+50.9 to 69.5 dB. PRE and PREB now sit between bsn and PH1, which brings the coupling to 0.54 fF on
+both sides.
+
 **Non-white residual.** The least-squares error of the ripple terms alone read the fit's floor up
 to 4 dB too high, because the residual of a simulated integrator is not white. The floor now also
 takes the residual's amplitude in the eight bins above the ripple, whichever is larger.
 
-**Comparator offset.** With mismatch on, the StrongARM's W/L 2/0.15 input pair gives input offsets
-of 6 to 35 mV over the four fixed-seed samples, against a 15 mV row of the project's own. A larger
-pair would also raise the kickback on the summer; no change has been made yet (see the open items).
+**Comparator offset.** With mismatch on, the StrongARM's W/L 2/0.15 input pair gave input offsets
+of 6 to 35 mV over the four fixed-seed samples, against a 15 mV row of the project's own. A 10 mV
+threshold shift on one device at a time put 15.9 mV of the 16.2 mV sigma in that pair. A plain
+StrongARM with an 8/0.5 pair (a hand-edited copy of the netlist) kicked the summer by 76 to 90 mV,
+because its tail and drains fall by half a volt at the clock edge. The comparator now has a
+clocked preamplifier (10/0.5 pair near weak inversion, triode loads, off while CLK is low) ahead
+of a 4/0.2 latch pair, and the latch fires on a clock delayed by about 1 ns, with dummies on that
+clock that give back the preamplifier's turn-on charge. The schematic reads 1.0 to 5.8 mV of
+offset, 9.3 to 18.3 mV of kick and 2.5 to 4.3 ns of decision time over the three corners, and the
+comparator draws about 4.4 uA at tt instead of 0.22 uA.
 
 ## First integrator layout
 

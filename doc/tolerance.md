@@ -35,3 +35,45 @@ is set separately so that its fit's floor stays 10 dB above the 50 dB limit.
 
 Each run at 1e-4 took about 32 minutes against 14 for its 3e-3 twin, with every core of the
 machine busy, and wrote four times as many time points.
+
+## Recorded run on the extracted first integrator
+
+With the first integrator simulated from its extracted layout, the four 3e-3 runs of the CI run of
+2026-12-23 (dc at tt and ss_cold, -0.5 and +0.5 FS) were compared with four runs at 1e-4 made by
+`make reltol-check` from decks with the same cell netlist, byte for byte:
+
+| Corner | Input | Bits that differ (of 257) | First differing clock | Sinc2 mean, 3e-3 | Sinc2 mean, 1e-4 |
+|---|---|---|---|---|---|
+| tt | -0.5 | 48 | 61 | -0.498183 | -0.498425 |
+| tt | +0.5 | 52 | 114 | 0.503876 | 0.503634 |
+| ss_cold | -0.5 | 76 | 32 | -0.499637 | -0.499394 |
+| ss_cold | +0.5 | 44 | 50 | 0.502301 | 0.502422 |
+
+| Corner | Gain, 3e-3 | Gain, 1e-4 | Offset, 3e-3 (FS) | Offset, 1e-4 (FS) | Offset shift (FS) |
+|---|---|---|---|---|---|
+| tt | 0.499503 | 0.499485 | 0.002728 | 0.002714 | 1.4e-5 |
+| ss_cold | 0.499490 | 0.499474 | 0.001292 | 0.001363 | 7.2e-5 |
+
+The drawn block has an offset of its own, about 0.003 FS at tt with mismatch off, and both
+tolerances agree on it within 7.2e-5 FS, so 3e-3 was kept.
+
+## Where the time goes, and Gear
+
+A dc run at tt on 0.5 FS took 426 s on an idle core: 69723 accepted and 23006 rejected time
+points over 296 clocks (236 accepted a clock, most of them on the clock edges), 4.3 Newton
+iterations a point and about 1 ms an iteration, nearly all of it in the device models. The
+psrr deck's settings (Gear, charge tolerance 5e-13) cut the points to 89 a clock and the run to
+213 s, and were tried for the whole modulator:
+
+| Settings | Offset shift at tt (FS) | Offset shift at ss_cold (FS) | Seconds a run, machine busy | Kept |
+|---|---|---|---|---|
+| Gear, reltol 3e-3, chgtol 5e-13 | 1.1e-3 | 4.0e-4 | 213 (idle core) | no, the shift is over 1e-3 FS |
+| Gear, reltol 1e-3, chgtol 5e-13 | 2.4e-4 | not run | 369 | no, see below |
+| Gear, reltol 3e-3, default chgtol | 1.6e-5 | not run | 828 to 877 | no, slower than the trapezoidal rule |
+
+The loose charge tolerance is wrong for this circuit whatever its offset shift says. The
+comparator's latch nodes hold a few fC, far below 5e-13 C, so the step control does not see them.
+In the Gear run at tt on 0.5 FS, 74 of the 260 DOUT transitions came 5 to 10 ns after a rising
+CLK edge, where the latch must hold. After READY there is no such transition in the nine
+trapezoidal dc runs of the same CI run nor in the four runs at 1e-4. So the whole-modulator decks
+stay on the trapezoidal rule at 3e-3.
