@@ -139,7 +139,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
      - ``psrr`` runs with mismatch (4 fixed-seed samples at every corner) and prints the
        modulator's input-referred offset, the fit's constant over its gain, as ``offset_fs``.
      - Row ``offset`` (at most 0.02 FS, samples = 4, every corner); ``tests/test_psrr.py``
-       reads back offsets of each sign. Figures on the extracted integ1: 0.0005 to 0.0091 FS over the 12 runs (the run behind the README table).
+       reads back offsets of each sign. Figures on the extracted integ1: 0.0012 to 0.0049 FS over the 12 runs of the CI run behind the README table.
    * - R2
      - The ``psrr`` fit covered 0.75 of a ripple period and its residual was larger than the
        ripple term of a 50 dB circuit, so the figure read the fit's floor. The ripple amplitude
@@ -150,15 +150,18 @@ that now covers it; figures marked extracted come from the drawn first integrato
        chosen so that it lies 10 dB or more above 50 dB.
      - Row ``psrr_floor`` (at least 60 dB, samples = 4, every corner); ``tests/test_psrr.py``
        reads a 50 dB case with the bench's real residual within 1 dB and fails a file shorter
-       than one period. Figures on the extracted integ1: 33.9 to 64.5 dB with floors of 39.9 to 64.1 dB, so the psrr row is not met yet and stands in the open items with its cause not found.
+       than one period. The low figures of the first extracted runs (33.9 dB) came from the simulator flipping the comparator's latch at clock edges and from PH1 coupling into one bottom plate in the layout, both now mended (see the design failures). Figures on the extracted integ1 in the CI run: 65.5 to 77.3 dB with floors of 68.8 to 84.3 dB.
    * - R3
      - The reltol of 3e-3 of the whole-modulator decks rested on one bit at the window's edge.
      - serious
      - ``make reltol-check`` repeats ``dc`` at reltol 1e-4 at tt and ss_cold on -0.5 and
        +0.5 FS from the same decks and compares the bitstreams bit by bit and the first
        integrator's fitted gain and offset (``dsm_measure.tolerance``).
-     - The recorded run is in the whole-modulator tolerance note (doc/tolerance.md).
-       The offset moved by at most 1.1e-6 FS and the gain by 1.2e-4, so 3e-3 was kept.
+     - The recorded runs are in the whole-modulator tolerance note. On the schematic the offset
+       moved by at most 1.1e-6 FS, and on the extracted integ1 by at most 7.2e-5 FS, so 3e-3
+       was kept. Gear with a loose charge tolerance halved the run time but moved the offset by
+       1.1e-3 FS at reltol 3e-3 and flipped the comparator's latch between decisions, so it
+       was not taken.
    * - R4
      - Both power-down releases of ``wakeup`` fell 3.9 ns before a CLK edge, the best phase,
        and the run ended 13.3 us after the second release.
@@ -184,14 +187,15 @@ that now covers it; figures marked extracted come from the drawn first integrato
      - The summer's phase-1 switches follow PH1D, so the bottom plates stay driven through
        the decision.
      - ``summer_kick`` (clock generator, summer and comparator) with the row ``summer_kick``
-       (at most 20 mV): the common-mode kick on the top plates is 13.9 mV at tt, and 40.2 mV
-       with the plates on PH1 (a copy of the deck). The clock generator row
+       (at most 20 mV): the common-mode kick on the top plates is 9.4, 18.3 and 9.3 mV at tt,
+       ss_cold and ff_hot with the comparator's preamplifier, and was 40.2 mV at tt with the
+       plates on PH1 (a copy of the deck). The clock generator row
        ``clock_delayed_gap`` holds PH1D's fall ahead of PH2.
    * - R7
      - Comparator PMOS at L = 0.15 leaked about 0.3 uA at ff_hot in power-down.
      - moderate
      - Every comparator PMOS is at L = 0.25.
-     - ``pd_ua`` of ``wakeup`` at ff_hot: 0.15 uA on the extracted integ1, against 0.38 uA before.
+     - ``pd_ua`` of ``wakeup`` at ff_hot: 0.148 uA on the extracted integ1 in the CI run, against 0.38 uA before.
    * - R8
      - The sequencer's clock gate is an inferred latch and AND gate.
      - moderate

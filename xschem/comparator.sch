@@ -15,15 +15,15 @@ T {W/L 0.5/0.25: reset, settles in well under half a clock} 820 180 0 0 0.2 0.2 
 T {matches M7} 1135 180 0 0 0.2 0.2 {}
 T {W/L 0.5/0.25: resets the pair drains, no memory of the last decision} 1335 180 0 0 0.2 0.2 {}
 T {matches M9} 1715 180 0 0 0.2 0.2 {}
-T {W/L 0.42/0.15 against 1/0.15: low threshold, the common dip of xp and xn passes unseen} 0 440 0 0 0.2 0.2 {}
+T {W/L 0.42/0.25 against 1/0.15: low threshold, the common dip of xp and xn passes unseen} 0 440 0 0 0.2 0.2 {}
 T {small first stage, light load on the latch} 470 440 0 0 0.2 0.2 {}
 T {matches M19} 720 440 0 0 0.2 0.2 {}
 T {matches M20} 920 440 0 0 0.2 0.2 {}
-T {W/L 1/0.15: second stage drives the NAND latch} 1120 440 0 0 0.2 0.2 {}
+T {W/L 1/0.25: second stage drives the NAND latch} 1120 440 0 0 0.2 0.2 {}
 T {matches M23 in strength} 1390 440 0 0 0.2 0.2 {}
 T {matches M23} 1590 440 0 0 0.2 0.2 {}
 T {matches M24} 1790 440 0 0 0.2 0.2 {}
-T {W/L 1/0.15: NAND pull-up} 0 700 0 0 0.2 0.2 {}
+T {W/L 1/0.25: NAND pull-up} 0 700 0 0 0.2 0.2 {}
 T {matches M11} 200 700 0 0 0.2 0.2 {}
 T {W/L 1/0.15: NAND stack} 400 700 0 0 0.2 0.2 {}
 T {matches M13} 600 700 0 0 0.2 0.2 {}

@@ -3,14 +3,18 @@
 A second-order, single-bit, discrete-time delta-sigma modulator, built as a hard macro on SKY130
 1.8 V devices. It digitises the rail voltages and sensed currents of a power-management chip over
 a 10 kHz band, clocked at 2.56 MHz (OSR 128), and aims at 80 dB SNDR. Two switched-capacitor
-integrators with input feedforward drive a passive summing node and a StrongARM comparator. The
+integrators with input feedforward drive a passive summing node and a comparator, a clocked
+preamplifier ahead of a StrongARM latch that fires on a slightly delayed clock. The
 integrator amplifier is a fully differential folded-cascode OTA with a low-Vt PMOS input pair and
 switched-capacitor common-mode feedback, whose capacitors are precharged during power-down so
 that they come back at their steady-state charge. A small SystemVerilog sequencer holds the
 integrators in reset after power-down and raises READY when the modulator may be used.
 
-The circuit is in its first cut. Every block is a transistor circuit and the whole modulator runs
-in ngspice at every corner, but nothing is drawn yet, so every figure below is from the schematic.
+Every block is a transistor circuit, and the whole modulator runs in ngspice at every corner. The
+first integrator (its OTA, common-mode feedback, switches and capacitor array) is drawn in Magic
+and extracted, and every bench that holds it simulates the extracted block. The other blocks are
+simulated from their schematics. The real-number model, the sequencer's standard-cell flow and
+the datasheet are not built yet.
 
 ## Block diagram
 
@@ -45,94 +49,134 @@ clocks, RST after 24 and raises READY after 28 (30 clocks, 11.7 us).
 
 ## Results
 
-From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone on 2026-12-23,
-on the schematic (no layout is extracted yet). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, res and cap high), ff_hot (ff, 1.98 V, 105 C, res and cap low). Where a row has several runs
-at a corner (DC inputs, mismatch samples) the worst is given.
+From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone on 2026-12-23
+(the CI run). Figures marked extracted come from benches that simulate the drawn first
+integrator's extraction (capacitance only), and the rest from the schematic. Corners: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 105 C, res and cap low).
+Where a row has several runs at a corner (DC inputs, mismatch samples) the worst is given.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0015 | 0.00097 | 0.0013 |
-| OTA1 unity-gain frequency with its integrator load (ota1_ugf) | at least 20 MHz | 35.7 | 40.8 | 33.8 |
-| OTA1 differential phase margin (ota1_pm) | at least 60 deg | 97.4 | 108.9 | 89.1 |
-| OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 85.4 | 83.5 | 84.6 |
-| OTA2 differential phase margin (ota2_pm) | at least 60 deg | 73.1 | 93.2 | 68.7 |
-| OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 75.2 | 74.3 | 74.8 |
-| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 64.5 | 63.4 | 62.9 |
-| power-down release to READY (wakeup_time) | at most 15 us | 11.33 | 11.33 | 11.33 |
-| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 8.1 | 5.0 | 9.3 |
-| supply current in power-down (pd_current) | at most 5 uA | 0.020 | 0.018 | 0.38 |
-| active power at 1.8 V, 27 C (active_power) | at most 500 uW | 351 | | |
-| SNDR, -6 dBFS (sndr, model) | at least 80 dB | not built | not built | not built |
-| model minus transistors, sinc2 mean (model_agreement) | at most 0.01 FS | not built | not built | not built |
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0011 | 0.00097 | 0.0011 | extracted |
+| OTA1 unity-gain frequency with its integrator load (ota1_ugf) | at least 20 MHz | 27.95 | 31.70 | 26.39 | extracted |
+| OTA1 differential phase margin (ota1_pm) | at least 60 deg | 90.5 | 99.3 | 85.6 | extracted |
+| OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 87.8 | 85.4 | 88.3 | extracted |
+| OTA2 differential phase margin (ota2_pm) | at least 60 deg | 72.4 | 92.2 | 68.0 | schematic |
+| OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 74.1 | 72.2 | 74.0 | schematic |
+| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 65.5 | 71.7 | 68.6 | extracted |
+| power-down release to READY (wakeup_time) | at most 15 us | 11.72 | 11.72 | 11.72 | extracted |
+| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 6.2 | 5.2 | 8.0 | extracted |
+| supply current in power-down (pd_current) | at most 5 uA | 0.020 | 0.019 | 0.148 | extracted |
+| active power at 1.8 V, 27 C (active_power) | at most 500 uW | 361.7 | | | extracted |
+| SNDR, -6 dBFS (sndr, model) | at least 80 dB | not built | not built | not built | model |
+| model minus transistors, sinc2 mean (model_agreement) | at most 0.01 FS | not built | not built | not built | |
 
 Rows of the project's own, from the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 15.8 | 4.5 | 18.5 |
-| tail VSD minus VDSAT, VCMI as biased and 50 mV high (ota1_tail_headroom, ota2_tail_headroom) | at least 50 mV | | OTA1 376, OTA2 489 | |
-| Cs1 switch on-resistance, 0.3 to 1.4 V (switch_ron_cs1) | at most 2700 Ohm | | 2353 (-40 C), 1176 (105 C) | |
-| OTA1 flicker, 200 Hz to 10 kHz, estimate from .noise (ota1_flicker) | at most 2e-11 V^2 | | | 1.79e-11 |
-| clock non-overlap (clock_nonoverlap, clock_nonoverlap_max) | 5 to 25 ns | 9.4 to 9.6 | 13.1 to 13.4 | 7.8 to 8.0 |
-| phase to delayed phase (clock_delay, clock_delay_min) | 3 to 8 ns | 4.9 to 5.0 | 6.9 to 7.1 | 4.0 to 4.1 |
-| comparator decision for 1 mV (comparator_decision) | at most 5 ns | 0.90 | 1.66 | 0.71 |
-| comparator errors for +/-1 mV (comparator_errors) | 0 | 0 | 0 | 0 |
-| a short PD pulse restarts the wake-up count (sequencer_restart) | 1 | 1 | 1 | 1 |
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| psrr fit's own floor, worst of 4 samples (psrr_floor) | at least 60 dB | 68.8 | 75.8 | 72.4 | extracted |
+| input-referred offset, worst of 4 samples (offset) | at most 0.02 FS | 0.0049 | 0.0049 | 0.0049 | extracted |
+| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 12.7 | 3.8 | 15.6 | extracted |
+| VCM at READY (wakeup_vcm) | at most 5 mV | 0.99 | 0.80 | 1.08 | extracted |
+| current from VREFP in power-down (pd_reference_current) | at most 0.1 uA | 1.7e-6 | 9.5e-7 | 1.8e-4 | extracted |
+| OTA1 and OTA2 loop crossing against the feedback factor (ota1_crossing_error, ota2_crossing_error) | at most 0.05 | OTA1 0.019, OTA2 0.033 | OTA1 0.042, OTA2 0.011 | OTA1 0.021, OTA2 0.039 | OTA1 extracted |
+| tail VSD minus VDSAT, VCMI as biased and 50 mV high (ota1_tail_headroom, ota2_tail_headroom) | at least 50 mV | | OTA1 376, OTA2 489 | | schematic |
+| Cs1 switch on-resistance, 0.3 to 1.4 V (switch_ron_cs1) | at most 2700 Ohm | | 2353 (-40 C), 1176 (105 C) | | schematic |
+| OTA1 flicker, 200 Hz to 10 kHz, estimate from .noise (ota1_flicker) | at most 2e-11 V^2 | | | 1.79e-11 | schematic |
+| clock non-overlap (clock_nonoverlap, clock_nonoverlap_max) | 5 to 25 ns | 9.4 to 9.7 | 13.1 to 13.6 | 7.8 to 8.0 | schematic |
+| phase to delayed phase (clock_delay, clock_delay_min) | 3 to 8 ns | 4.9 to 5.1 | 6.9 to 7.1 | 4.0 to 4.2 | schematic |
+| delayed phases fall before the other phase rises (clock_delayed_gap) | at least 1 ns | 4.1 | 5.7 | 3.5 | schematic |
+| switch drive in power-down with CLK running (clock_pd_low) | at most 0.1 V | | | 0.00024 | schematic |
+| comparator decision for 1 mV (comparator_decision) | at most 5 ns | 3.09 | 4.27 | 2.48 | schematic |
+| comparator errors for +/-1 mV (comparator_errors) | 0 | 0 | 0 | 0 | schematic |
+| comparator offset, worst of 4 samples (comparator_offset) | at most 15 mV | 4.6 | not judged | not judged | schematic |
+| comparator kick on the summer's top plates (summer_kick) | at most 20 mV | 9.4 | 18.3 | 9.3 | schematic |
+| a short PD pulse restarts the wake-up count (sequencer_restart) | 1 | 1 | 1 | 1 | co-simulated |
 
-The supply rejection figures are a floor rather than the circuit's own: the regression's residual
-(about 1.6e-4 FS a clock at the benches' reltol of 3e-3) sets the smallest ripple that it can
-resolve. In an earlier schematic run at tt with ngspice's default tolerance the worst sample read
-70.9 dB.
+The comparator offset and the psrr floor and offset rows were judged at tt alone in this run,
+because a row with samples and no corners of its own is run at tt. The psrr bench ran its samples
+at every corner for the locked psrr row, so its floor and offset are printed above for all three.
+The three rows now name every corner; a comparator bench by hand on the schematic read 1.0 to
+5.8 mV over the same samples at the three corners.
 
 The supply currents count the macro and the output branch of the PMOS mirror that feeds IBIAS.
 The reference currents (about 5 uA from VREFP to VREFN) and the 10 uA of the mirror's own
 reference branch are the bench's.
 
+The psrr bench runs the first integrator in a first-order loop through the real summer and
+comparator, with 50 mV of 10 kHz ripple on the supply and on the bias mirror's reference. At
+ss_cold that ripple takes the supply down to 1.57 V, just under the specification's range.
+
 ## Getting started
 
 On a machine with the tools below, two commands do all the set-up (a Python virtual environment
-with numpy, scipy and pytest in build/venv, the xschem netlists, the sequencer for co-simulation):
+with numpy, scipy and pytest in build/venv, the xschem netlists, the sequencer for co-simulation,
+the first integrator's layout and its extraction):
 
 ```
 make run     # the modulator at tt on a DC input of 0.25 FS, prints the sinc2 mean
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make run VIN=-0.3 CORNER=ss_cold` picks another input or corner. `make sim BENCH=NAME CORNER=tt`
-runs any bench by hand, `make review-wakeup CORNER=ss_cold` repeats the wake-up cases of the
-design review, and `make schematics` rewrites the leaf schematics from their generators.
+`make run VIN=-0.3 CORNER=ss_cold` picks another input or corner. Any bench runs by hand through
+the sign-off command, so the corners are those of the locked limits:
+
+```
+make sim BENCH=psrr CORNER=ff_hot RUNDIR=build/run/psrr
+make sim BENCH=dc CORNER=tt AT=vin_fs=0.5
+```
+
+Other targets, all outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout`, `make extracted` | the first integrator's GDS from layout/integ1.tcl, and its extraction with the fingers of each device merged |
+| `make layout-png` | doc/integ1_layout.png from the GDS |
+| `make crossings` | each block's shortest bench at six crossings of the ranges, written to doc/crossings.md |
+| `make reltol-check` | dc at reltol 1e-4 beside the 3e-3 of CI, at tt and ss_cold (whole-modulator tolerance note) |
+| `make review-wakeup CORNER=ss_cold` | the wake-up cases of the design review |
 
 Tools that the project needs: ngspice 45 (with XSPICE d_cosim and the ivlng plug-in), xschem,
-Icarus Verilog, Python 3.11, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine. `signoff run` prints its verdict on its last line, and only
-SIGNOFF PASS is signed off. Until the model, the layout, the sequencer's flow and the planted
-faults exist, it ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+Magic, Netgen, KLayout, Icarus Verilog, Python 3.11, the SKY130 PDK (sky130A) under `$PDK_ROOT`,
+and `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last
+line, and only SIGNOFF PASS is signed off. The first integrator's configuration
+(signoff/integ1.toml) ends in SIGNOFF PASS. The modulator's (signoff/dsm.toml) ends in SIGNOFF OPEN
+until the model, the sequencer's flow and the datasheet exist, with every open item listed in
+`signoff/pending`.
 
 ## CPU time
 
-Each ngspice run uses one thread. Times are wall-clock seconds of each run in the same sign-off
-run on 8 cores, where every run had a core of its own.
+Each ngspice run uses one thread. The table gives the wall-clock seconds of each run in the CI
+run, where the sign-off command ran eight simulations at a time on this 8-thread machine
+(`SIGNOFF_JOBS=8`), and so also the CPU seconds, because every run had a thread of its own. The
+threads share four cores, so a run alone is faster: a dc run at tt took 426 s on an idle machine.
 
 | Bench | Runs | Clocks a run | Seconds a run |
 |---|---|---|---|
-| dc | 9 (3 inputs at 3 corners) | 296 | 377 to 425 (tt: 382 to 408, about 1.35 s a clock) |
-| psrr | 12 (4 samples at 3 corners) | 236 | 299 to 326 |
-| wakeup | 3 | 158 | 175 to 214 |
-| clkgen | 3 | | 29 to 31 |
-| ota1_loop, ota2_loop, ota1_noise, switch, comparator, sequencer_cosim | 19 | | under 15 |
+| dc | 9 (3 inputs at 3 corners) | 296 | 1008 to 1079 |
+| psrr | 12 (4 samples at 3 corners) | 271 | 1311 to 1624 |
+| wakeup | 3 | 158 | 444 to 477 |
+| clkgen, comparator, summer_kick, sequencer_cosim | 16 | | under 60 |
+| ota1_loop, ota2_loop, ota1_noise, ota_headroom, switch | 11 | | under 10 |
 
-That is about 135 CPU minutes. The whole of `.ci/run` took 18 minutes on 8 cores, and should
-take about 75 on 2.
-
+That is about 480 CPU minutes (user time of the whole `.ci/run`, 67 minutes of wall clock), far
+over the 200 that CI may take. The psrr deck is the cause: to keep the simulator from flipping the
+comparator's latch at clock edges it now runs at a charge tolerance of 1e-15 C with 5 ns steps,
+which takes about four times as long as before (see the design failures). Making that deck cheaper
+without the flips is open.
 ## Sources
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (ota, cmfb, bias, comparator, clkgen, summer, vcm), written by tools/schematics |
+| xschem/ | leaf cells (ota, cmfb, bias, comparator, clkgen, summer, vcm), drawn and edited in xschem |
 | spice/ | integ1, integ2, the transmission gates, the sequencer's co-simulation wrapper and the top cell dsm |
+| layout/ | the first integrator's Magic script and the layout picture's generator |
 | rtl/ | wake_seq, the wake-up sequencer |
 | benches/ | ngspice testbenches |
-| dsm_measure/ | measurements on the benches' waves (sinc2 mean, loop crossings, supply regression, averages) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| dsm_measure/ | measurements on the benches' waves (sinc2 mean, loop crossings, supply regression, wake-up, tolerance) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run |
+| tools/ | finger merging for the extraction, the crossings, tolerance and wake-up review runs |
+| tests/ | unit tests, their cases and the planted faults |
+| doc/ | design review, design failures, tolerance note, crossings, the layout picture |
