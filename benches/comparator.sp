@@ -36,7 +36,7 @@ cqb qb vss 10f
 * a 1 mV decision needs node accuracy well below 1 mV
 .options reltol=1e-5
 .csparam supply={vdd}
-.save v(clk) v(q) v(qb) v(inp) v(inn) v(spo) v(sno) i(vdd)
+.save v(xcmp.clk_late) v(xcmp.tail) v(clk) v(q) v(qb) v(inp) v(inn) v(spo) v(sno) i(vdd)
 .tran 0.1n 6.4u 0 0.5n
 
 .control
@@ -88,6 +88,8 @@ let errors = 0
 let worst = 0
 let kickback = 0
 let kickback_cm = 0
+let tail_low = supply
+let tail_high = 0
 
 * a new decision is timed from CLK at half supply to Q/QB settling; a repeated one must hold
 * without a glitch. Kickback is taken from the rising to 15 ns past the falling CLK edge, short
@@ -115,6 +117,13 @@ while k le 15
     let previous = 1 - 2 * (floor((k - 9) / 2) % 2)
   end
   let held = edge - 5n
+
+  * the latch's tail node just before its clock rises: the state each decision starts from
+  meas tran latch_edge when v(xcmp.clk_late)=$&half rise=$&clock_index
+  let tail_probe = latch_edge - 0.2n
+  meas tran tail_start find v(xcmp.tail) at=$&tail_probe
+  let tail_low = min(tail_low, tail_start)
+  let tail_high = max(tail_high, tail_start)
   meas tran q_probe find v(q) at=$&probe
   meas tran q_held find v(q) at=$&held
   let errors = errors + ((sign gt 0) and (q_probe lt half)) + ((sign lt 0) and (q_probe gt half))
@@ -139,6 +148,7 @@ end
 let decision_ns = worst * 1e9
 
 let kickback_mv = kickback * 1e3
+let tail_spread_mv = (tail_high - tail_low) * 1e3
 let kickback_cm_mv = kickback_cm * 1e3
 
 * supply current over 8 whole clocks of alternate decisions
@@ -147,5 +157,5 @@ let stop = 100n + 9 * period
 meas tran i_supply avg i(vdd) from=$&start to=$&stop
 let iavg_ua = -i_supply * 1e6
 
-print decision_ns errors iavg_ua kickback_mv kickback_cm_mv offset_mv offset_signed_mv
+print decision_ns errors iavg_ua kickback_mv kickback_cm_mv offset_mv offset_signed_mv tail_spread_mv
 .endc

@@ -44,9 +44,11 @@ let half = supply / 2
 let cm = (v(sump) + v(sumn)) / 2
 let diff = v(sump) - v(sumn)
 
-* third decision: from the comparator clock to the bottom plates opening
+* third decision: from the comparator clock to PH1D starting to fall (2 % below the supply), so
+* the window holds the comparator's kick and none of the bottom-plate switches' own feedthrough
+let start_of_fall = 0.98 * supply
 meas tran tcmp when v(cmpclk)=half rise=3
-meas tran tplates when v(ph1d)=half fall=3
+meas tran tplates when v(ph1d)=start_of_fall fall=3
 meas tran cm_before find cm at=tcmp
 meas tran diff_before find diff at=tcmp
 let cm_kick = abs(cm - cm_before)

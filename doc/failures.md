@@ -67,6 +67,13 @@ trapezoidal rule with 10 ns steps, and none of their bitstreams shows such a fli
 (see the whole-modulator tolerance note). The earlier note on the summer's phase in this deck may
 have seen the same fault, since its deck change also moved the flips.
 
+**A supply-rejection deck over the CI budget.** With the charge tolerance and steps that kept
+the latch from flipping, the 12 psrr runs took 1311 to 1624 s each in CI, and CI as a whole about
+480 CPU minutes against 200. The latch was in the deck only to close the loop. The deck now keeps
+the first integrator with its real bias, clocks and DAC drive, and closes the loop on the sign of
+x1 at each CMPCLK edge through a source on D; it runs the trapezoidal rule at 3e-3 in 233 s and
+reads the old deck's figures within 0.11 dB and 1e-5 FS (see the whole-modulator tolerance note).
+
 **Clock trunk beside a bottom plate.** With the flips gone, the extracted integrator still read
 only 50.7 to 51.6 dB at ff_hot, with a ripple term nearly equal in every mismatch sample. The
 spine of the layout placed the bsn trunk next to PH1, which coupled 16.9 fF into bsn against
@@ -121,6 +128,8 @@ mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see
 ## Comparator
 
 **Latch loading the StrongARM unequally.** With the NAND latch wired straight onto the StrongARM outputs, its held state loaded the two sides differently, and every 1 mV decision went the same way (held at ss_cold, flipped at tt). Equal two-inverter buffers with a low-threshold first stage now sit between them.
+
+**Latch tail floating in reset.** In the StrongARM without a preamplifier, the latch pair's tail had no path while the clock was low, and it started decisions at 0.84 V in one clock and 1.69 V in another, so each decision began from the state the last one left. In the present comparator the preamplifier's outputs sit at the supply during reset and charge the tail through the latch pair to about a threshold below it: 1.2565 to 1.2573 V over 15 alternate and paired decisions at tt. The comparator bench prints that spread (row comparator_tail_start, at most 10 mV); with the preamplifier's loads turned off in a copy, it reads 47 mV.
 
 **Wrong 1 mV decisions at default tolerance.** At ngspice's default reltol of 1e-3 some 1 mV decisions came out wrong in the comparator bench. That bench runs at reltol 1e-5.
 

@@ -77,3 +77,27 @@ In the Gear run at tt on 0.5 FS, 74 of the 260 DOUT transitions came 5 to 10 ns 
 CLK edge, where the latch must hold. After READY there is no such transition in the nine
 trapezoidal dc runs of the same CI run nor in the four runs at 1e-4. So the whole-modulator decks
 stay on the trapezoidal rule at 3e-3.
+
+## The supply-rejection deck
+
+The psrr deck first ran the first integrator in a first-order loop through the real summer and
+comparator, with the second integrator held in reset. The comparator's latch forced Gear at
+reltol 1e-3, a charge tolerance of 1e-15 C and 5 ns steps (see the design failures), and its 12
+runs took more CPU time than all the rest of CI. The deck now keeps the first integrator with its
+real bias, VCM, clock generator and DAC drive, and takes the decision as the sign of x1 at each
+rising CMPCLK edge (an XSPICE flip-flop) driven onto D by a source with 1 ns edges through
+500 Ohm. Runs at tt, mismatch sample 1 (seed 1), the extracted integ1, by hand from the decks
+that `signoff sim` wrote, five runs at a time on the 8-thread machine:
+
+| Deck | Settings | psrr_db | Offset (FS) | Time points (accepted + rejected) | CPU seconds |
+|---|---|---|---|---|---|
+| summer and comparator in the loop | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 65.51 | -2.139e-3 | not printed | about 790 (wall clock) |
+| sign of x1 in the loop | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 65.40 | -2.140e-3 | 277216 + 112288 | 857 |
+| sign of x1 in the loop | trapezoidal, reltol 1e-3, 10 ns steps | 65.46 | -2.139e-3 | 105605 + 42619 | 374 |
+| sign of x1 in the loop | trapezoidal, reltol 3e-3, 10 ns steps | 65.46 | -2.130e-3 | 63833 + 21311 | 233 |
+
+The four agree within 0.11 dB and 1e-5 FS. Sample 2 read 65.58 dB and 4.858e-3 FS with the old
+deck and 65.69 dB and 4.863e-3 FS with the new one at reltol 3e-3 (`signoff sim`, two runs at a
+time). The fit's floor is 68.8 to 69.1 dB in every row, so it is set by the circuit's own
+residual and not by the tolerance. The deck keeps the trapezoidal rule at 3e-3, the tolerance
+of the whole-modulator decks.
