@@ -1,5 +1,5 @@
-* psrr: first integrator with its real bias, clocks and DAC drive in a first-order loop, 10 kHz
-* ripple on the supply, one mismatch sample
+* psrr: first integrator in a first-order loop through the real summer and an ideal comparator,
+* 10 kHz ripple on the supply, one mismatch sample
 
 .param vin_fs=0.1
 .param ripple=50m
@@ -14,12 +14,13 @@
 .param tstop={tsave + 257*tclk}
 
 * The tolerance of the whole-modulator decks. With no latch in the deck, trapezoidal steps at
-* 3e-3 read the same rejection as at 1e-3 (65.46 dB at tt, offsets 1e-5 FS apart) in 62 % of
-* the time; doc/tolerance.md holds the runs.
+* 3e-3 read the rejection of the earlier deck with its latch within 0.8 dB in under half the
+* time; doc/tolerance.md holds the runs.
 .options reltol=3e-3
 
 .include $ROOT/spice/switches.spice
 .include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
 
 * Ripple on the supply and on the bias mirror's reference alike. 50 mV, under 3 % of the supply,
 * lifts the ripple term well above the simulator's own noise in the increments of x1.
@@ -68,19 +69,26 @@ xclk vdd 0 clk pd d ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db cmpclk dp dpb dn dnb
 xint1 vdd 0 inp inn vrefp vrefn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + dp dpb dn dnb rst rstb pre preb vbp1 vbpc1 vbnc1 vref1 x1p x1n integ1
 
-* The decision is the sign of x1 at each rising CMPCLK edge, the comparator's own instant, and
-* reaches the clock generator's D input from a source with 1 ns edges through 500 Ohm, so the
-* DAC drive, its switches and the references are the modulator's own. A loop of its own keeps x1
-* bounded whatever the offset of the mismatch sample. The summer, the comparator and the second
-* integrator are left out: their capacitors load x1 only in phase 1, while it is held, and their
-* own supply paths are not the first integrator's. A latch in the deck would also need a charge
-* tolerance of 1e-15 C and 5 ns steps to keep the simulator from flipping it at CLK edges.
-bx1 x1_diff 0 v = v(x1p) - v(x1n)
-ax1 [x1_diff] [x1_sign] sign_bridge
+* The second integrator is held in reset, so its Cs2 still samples x1 each clock as in the
+* modulator but x2 cannot run away on the DC mean of x1. It stays in the deck because it loads
+* VCM and VCMI as in the modulator: without it, sample 1 at ss_cold read 67.1 dB against 74.5.
+xint2 vdd 0 x1p x1n vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
++ vdd 0 pre preb vbp2 vbpc2 vbnc2 vref2 x2p x2n integ2
+
+* First-order loop through the real summer, x2 inputs held at VCM. The decision is the sign of
+* the summer's output at each rising CMPCLK edge, the comparator's own instant, and reaches the
+* clock generator's D input from a source with 1 ns edges through 500 Ohm, so the DAC drive, its
+* switches and the references are the modulator's own. A loop of its own keeps x1 bounded
+* whatever the offset of the mismatch sample. The comparator's latch is left out, because it
+* needs a charge tolerance of 1e-15 C and 5 ns steps to keep the simulator from flipping it at
+* CLK edges (see the design failures), which took more CPU time than all the rest of CI.
+xsum vdd 0 inp inn x1p x1n vcm vcm vcm ph1d ph1db ph2 ph2b sump sumn summer
+bsum sum_diff 0 v = v(sump) - v(sumn)
+asum [sum_diff] [sum_sign] sign_bridge
 .model sign_bridge adc_bridge(in_low=0 in_high=0)
 acmpclk [cmpclk] [cmpclk_edge] clock_bridge
 .model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2})
-adecide x1_sign cmpclk_edge NULL NULL decision decision_b decision_flop
+adecide sum_sign cmpclk_edge NULL NULL decision decision_b decision_flop
 .model decision_flop d_dff(clk_delay=0.3n set_delay=0.3n reset_delay=0.3n)
 adrive [decision] [d_source] decision_drive
 .model decision_drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
@@ -91,6 +99,8 @@ cload_dout dout 0 10f
 * wiring between blocks, as in the modulator
 cw_x1p x1p 0 20f
 cw_x1n x1n 0 20f
+cw_sump sump 0 5f
+cw_sumn sumn 0 5f
 cw_vcm vcm 0 40f
 cw_vcmi vcmi 0 30f
 cw_ph1 ph1 0 40f

@@ -104,12 +104,12 @@ The supply currents count the macro and the output branch of the PMOS mirror tha
 The reference currents (about 5 uA from VREFP to VREFN) and the 10 uA of the mirror's own
 reference branch are the bench's.
 
-The psrr bench runs the first integrator with its real bias, VCM, clock generator and DAC drive
-in a first-order loop that takes the sign of x1 at each comparator clock and drives it onto D
-from a source, with 50 mV of 10 kHz ripple on the supply and on the bias mirror's reference. The
-summer, comparator and second integrator are left out (see the whole-modulator tolerance note for
-the runs that compare it with the earlier deck that had them). At ss_cold that ripple takes the
-supply down to 1.57 V, just under the specification's range.
+The psrr bench runs the first integrator in a first-order loop through the real summer, with
+the second integrator held in reset, 50 mV of 10 kHz ripple on the supply and on the bias
+mirror's reference, and every block of the modulator but the comparator. The decision is the
+sign of the summer's output at each comparator clock, driven onto D from a source; the whole-
+modulator tolerance note compares it with the earlier deck that had the comparator's latch. At
+ss_cold the ripple takes the supply down to 1.57 V, just under the specification's range.
 
 ## Getting started
 

@@ -69,10 +69,17 @@ have seen the same fault, since its deck change also moved the flips.
 
 **A supply-rejection deck over the CI budget.** With the charge tolerance and steps that kept
 the latch from flipping, the 12 psrr runs took 1311 to 1624 s each in CI, and CI as a whole about
-480 CPU minutes against 200. The latch was in the deck only to close the loop. The deck now keeps
-the first integrator with its real bias, clocks and DAC drive, and closes the loop on the sign of
-x1 at each CMPCLK edge through a source on D; it runs the trapezoidal rule at 3e-3 in 233 s and
-reads the old deck's figures within 0.11 dB and 1e-5 FS (see the whole-modulator tolerance note).
+480 CPU minutes against 200. The latch was in the deck only to close the loop. The deck now closes
+it on the sign of the summer's output at each CMPCLK edge, driven onto D by a source, and runs the
+trapezoidal rule at 3e-3 in under half the time (see the whole-modulator tolerance note).
+
+**Second integrator left out of the supply-rejection deck.** The first deck without the latch
+also left out the summer and the second integrator. It read the earlier deck's figures within
+0.11 dB at tt, but in CI sample 1 at ss_cold read 67.1 dB, where the earlier deck had read
+75.6 dB. The second integrator shares VCM, VCMI and the bias block with the first and switches
+its capacitors onto VCM and VCMI each clock; which of these paths carries the difference has not
+been traced. With the second integrator (held in reset) and the summer back
+in the deck, the same sample reads 74.9 dB.
 
 **Clock trunk beside a bottom plate.** With the flips gone, the extracted integrator still read
 only 50.7 to 51.6 dB at ff_hot, with a ripple term nearly equal in every mismatch sample. The

@@ -30,8 +30,8 @@ loop that is sensitive to its initial conditions always do. The sinc2 means move
 the fitted gain by 1.2e-4 of itself and the offset by about 1e-6 FS, far inside the 1e-3 FS that
 we allowed for keeping 3e-3, so 3e-3 was kept. Note that with mismatch off the circuit is
 symmetric, so both offsets are close to zero by construction and their shift shows only the
-solver's own asymmetry. The offset under mismatch is measured by the psrr bench, whose tolerance
-is set separately so that its fit's floor stays 10 dB above the 50 dB limit.
+solver's own asymmetry. The offset under mismatch is measured by the psrr bench, which runs at the
+same 3e-3 with its fit's floor more than 10 dB above the 50 dB limit (see its section below).
 
 Each run at 1e-4 took about 32 minutes against 14 for its 3e-3 twin, with every core of the
 machine busy, and wrote four times as many time points.
@@ -83,21 +83,33 @@ stay on the trapezoidal rule at 3e-3.
 The psrr deck first ran the first integrator in a first-order loop through the real summer and
 comparator, with the second integrator held in reset. The comparator's latch forced Gear at
 reltol 1e-3, a charge tolerance of 1e-15 C and 5 ns steps (see the design failures), and its 12
-runs took more CPU time than all the rest of CI. The deck now keeps the first integrator with its
-real bias, VCM, clock generator and DAC drive, and takes the decision as the sign of x1 at each
-rising CMPCLK edge (an XSPICE flip-flop) driven onto D by a source with 1 ns edges through
-500 Ohm. Runs at tt, mismatch sample 1 (seed 1), the extracted integ1, by hand from the decks
-that `signoff sim` wrote, five runs at a time on the 8-thread machine:
+runs took more CPU time than all the rest of CI. The deck now keeps every block but the
+comparator, and takes the decision as the sign of the summer's output at each rising CMPCLK edge
+(an XSPICE flip-flop) driven onto D by a source with 1 ns edges through 500 Ohm. Runs of
+mismatch sample 1 (seed 1) on the extracted integ1, by hand from the decks that `signoff sim`
+wrote, four to seven runs at a time on the 8-thread machine, so the seconds compare only
+roughly:
 
-| Deck | Settings | psrr_db | Offset (FS) | Time points (accepted + rejected) | CPU seconds |
+| Corner | Deck | Settings | psrr_db | Offset (FS) | CPU seconds |
 |---|---|---|---|---|---|
-| summer and comparator in the loop | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 65.51 | -2.139e-3 | not printed | about 790 (wall clock) |
-| sign of x1 in the loop | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 65.40 | -2.140e-3 | 277216 + 112288 | 857 |
-| sign of x1 in the loop | trapezoidal, reltol 1e-3, 10 ns steps | 65.46 | -2.139e-3 | 105605 + 42619 | 374 |
-| sign of x1 in the loop | trapezoidal, reltol 3e-3, 10 ns steps | 65.46 | -2.130e-3 | 63833 + 21311 | 233 |
+| tt | latch in the loop (earlier deck) | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 65.51 | -2.139e-3 | about 790 (wall clock) |
+| tt | sign of x1, first integrator alone | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 65.40 | -2.140e-3 | 857 |
+| tt | sign of x1, first integrator alone | trapezoidal, reltol 1e-3 | 65.46 | -2.139e-3 | 374 |
+| tt | sign of x1, first integrator alone | trapezoidal, reltol 3e-3 | 65.46 | -2.130e-3 | 233 |
+| tt | sign of the summer, with summer and second integrator (present deck) | trapezoidal, reltol 3e-3 | 65.65 | -2.134e-3 | 318 |
+| ss_cold | latch in the loop (earlier deck) | Gear, reltol 1e-3, chgtol 1e-15, 5 ns steps | 75.63 | -2.200e-3 | 791 |
+| ss_cold | sign of x1, first integrator alone | trapezoidal, reltol 3e-3 | 67.07 | -2.198e-3 | 259 (in a CI run) |
+| ss_cold | sign of x1, with the second integrator | trapezoidal, reltol 3e-3 | 74.53 | -2.204e-3 | 306 |
+| ss_cold | sign of x1, with summer and second integrator | trapezoidal, reltol 3e-3 | 74.14 | -2.203e-3 | 337 |
+| ss_cold | sign of the summer, with summer and second integrator (present deck) | trapezoidal, reltol 3e-3 | 74.89 | -2.203e-3 | 337 |
+| ss_cold | sign of the summer, with summer and second integrator | trapezoidal, reltol 1e-3 | 75.03 | -2.203e-3 | 524 |
 
-The four agree within 0.11 dB and 1e-5 FS. Sample 2 read 65.58 dB and 4.858e-3 FS with the old
-deck and 65.69 dB and 4.863e-3 FS with the new one at reltol 3e-3 (`signoff sim`, two runs at a
-time). The fit's floor is 68.8 to 69.1 dB in every row, so it is set by the circuit's own
-residual and not by the tolerance. The deck keeps the trapezoidal rule at 3e-3, the tolerance
-of the whole-modulator decks.
+The present deck reads the earlier one within 0.74 dB and 3e-6 FS at both corners, and reltol
+1e-3 moves it by 0.14 dB at ss_cold. Left without the second integrator, the deck read 7.5 dB
+high at ss_cold although it agreed at tt, so the second integrator stays (see the design
+failures). The same present deck run by `signoff sim` at tt, with its netlist in another order,
+read 65.35 dB for sample 1 against 65.65 dB by hand, so the figure carries about 0.3 dB of the
+simulator's own scatter. The fit's floor moves with the deck and not with the tolerance: 68.7 to 69.1 dB in every row at
+tt, and 76.2 to 76.3 dB at ss_cold for the earlier deck and for the present one at either
+tolerance. The deck keeps
+the trapezoidal rule at 3e-3, the tolerance of the whole-modulator decks.
