@@ -61,8 +61,12 @@ First review
    * - 7
      - The CI time budget had no basis.
      - serious
-     - The cost of one tt ``dc`` run was measured first and the bench lengths set from it.
-     - A whole ``signoff run`` on 8 cores; the CPU time of each bench is in the README.
+     - The cost of one tt ``dc`` run was measured first and the bench lengths set from it. The
+       ``psrr`` deck closes its loop on an ideal decision instead of the comparator's latch,
+       which needed a tolerance that took more CPU time than the rest of CI.
+     - ``.ci/run`` on a clean clone, four runs at a time: 151 CPU minutes against 200 (it was
+       about 480 with the latch in the ``psrr`` deck); the CPU time of each bench is in the
+       README.
    * - 8
      - Under co-simulation the sequencer draws nothing from VDD.
      - moderate
@@ -150,7 +154,7 @@ that now covers it; figures marked extracted come from the drawn first integrato
        chosen so that it lies 10 dB or more above 50 dB.
      - Row ``psrr_floor`` (at least 60 dB, samples = 4, every corner); ``tests/test_psrr.py``
        reads a 50 dB case with the bench's real residual within 1 dB and fails a file shorter
-       than one period. The low figures of the first extracted runs (33.9 dB) came from the simulator flipping the comparator's latch at clock edges and from PH1 coupling into one bottom plate in the layout, both now mended (see the design failures). Figures on the extracted integ1 in the CI run: 65.5 to 77.3 dB with floors of 68.8 to 84.3 dB.
+       than one period. The low figures of the first extracted runs (33.9 dB) came from the simulator flipping the comparator's latch at clock edges and from PH1 coupling into one bottom plate in the layout, both now mended (see the design failures). The deck now takes the decision as the sign of the summer's output, driven onto D from a source, and reads the deck with the latch within 0.74 dB at tt and ss_cold (whole-modulator tolerance note). In a copy of a deck at tt with the first integrator alone, 50 fF from VDD to the OTA input gn moved sample 1 from 65.5 to 60.6 dB. Figures on the extracted integ1 in the CI run: 65.3 to 78.2 dB with floors of 68.6 to 84.6 dB.
    * - R3
      - The reltol of 3e-3 of the whole-modulator decks rested on one bit at the window's edge.
      - serious
@@ -178,8 +182,8 @@ that now covers it; figures marked extracted come from the drawn first integrato
        ss_cold, caused by Cs2's phase-2 switches (tg_min, a pole near 17 MHz), which are now
        tg_small.
      - Rows ``ota1_crossing_error`` and ``ota2_crossing_error`` (at most 5 %, every corner):
-       OTA2 0.033, 0.011 and 0.039 at tt, ss_cold and ff_hot (schematic); OTA1 0.018 at tt
-       (extracted).
+       OTA2 0.033, 0.011 and 0.039 at tt, ss_cold and ff_hot (schematic); OTA1 0.019, 0.042
+       and 0.021 (extracted).
    * - R6
      - The summer's bottom plates opened on PH1, before the comparator fired, so its kickback
        landed on a floating node of 35 to 40 fF.
@@ -187,9 +191,10 @@ that now covers it; figures marked extracted come from the drawn first integrato
      - The summer's phase-1 switches follow PH1D, so the bottom plates stay driven through
        the decision.
      - ``summer_kick`` (clock generator, summer and comparator) with the row ``summer_kick``
-       (at most 20 mV): the common-mode kick on the top plates is 9.4, 18.3 and 9.3 mV at tt,
-       ss_cold and ff_hot with the comparator's preamplifier, and was 40.2 mV at tt with the
-       plates on PH1 (a copy of the deck). The clock generator row
+       (at most 20 mV): the common-mode kick on the top plates, from the comparator clock to
+       where PH1D starts to fall, is 9.4, 18.3 and 9.1 mV at tt, ss_cold and ff_hot with the
+       comparator's preamplifier, and was 40.2 mV at tt with the plates on PH1 (a copy of the
+       deck, with the window then ending at PH1D's half crossing). The clock generator row
        ``clock_delayed_gap`` holds PH1D's fall ahead of PH2.
    * - R7
      - Comparator PMOS at L = 0.15 leaked about 0.3 uA at ff_hot in power-down.
@@ -218,14 +223,14 @@ that now covers it; figures marked extracted come from the drawn first integrato
        labelled nets gp, gn, cmc and the outputs, without breaking a wire. ``ota1_noise``
        still builds its own network around the OTA; it reports the OTA's input-referred
        flicker, which does not depend on the switch sizes.
-     - ``ota1_loop`` on the extracted integ1 in both configurations: ``ugf_mhz`` 27.8, 31.7 and
-       26.2 MHz at tt, ss_cold and ff_hot. ``cm_pm_deg`` is taken on the extracted block too.
+     - ``ota1_loop`` on the extracted integ1 in both configurations: ``ugf_mhz`` 28.0, 31.7 and
+       26.4 MHz at tt, ss_cold and ff_hot in the CI run. ``cm_pm_deg`` is taken on the extracted block too.
    * - R11
      - The VCM string drew 4.9 uA from VREFP in power-down.
      - moderate
      - Switches at both ends of the string open it in power-down.
      - ``wakeup`` prints ``pd_reference_ua`` (row ``pd_reference_current``, at most 0.1 uA) and
-       VCM at READY (row ``wakeup_vcm``, at most 5 mV): 1.1 mV at ff_hot, 1.0 at tt, 0.9 at ss_cold on the extracted integ1. It also prints VCM at the
+       VCM at READY (row ``wakeup_vcm``, at most 5 mV): 1.1 mV at ff_hot, 1.0 at tt, 0.8 at ss_cold on the extracted integ1 in the CI run. It also prints VCM at the
        PRE release, 34 mV high at tt, because the CMFB's C1 pumps charge into VCM while the
        output common mode runs open loop during the hold. That pump is older than this change,
        the common mode at READY still meets its row, and no fix has been made yet.

@@ -57,13 +57,13 @@ Where a row has several runs at a corner (DC inputs, mismatch samples) the worst
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0011 | 0.00097 | 0.0011 | extracted |
+| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0011 | 0.00097 | 0.0017 | extracted |
 | OTA1 unity-gain frequency with its integrator load (ota1_ugf) | at least 20 MHz | 27.95 | 31.70 | 26.39 | extracted |
 | OTA1 differential phase margin (ota1_pm) | at least 60 deg | 90.5 | 99.3 | 85.6 | extracted |
 | OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 87.8 | 85.4 | 88.3 | extracted |
 | OTA2 differential phase margin (ota2_pm) | at least 60 deg | 72.4 | 92.2 | 68.0 | schematic |
 | OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 74.1 | 72.2 | 74.0 | schematic |
-| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 65.5 | 71.7 | 68.6 | extracted |
+| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 65.3 | 71.9 | 68.5 | extracted |
 | power-down release to READY (wakeup_time) | at most 15 us | 11.72 | 11.72 | 11.72 | extracted |
 | output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 6.2 | 5.2 | 8.0 | extracted |
 | supply current in power-down (pd_current) | at most 5 uA | 0.020 | 0.019 | 0.148 | extracted |
@@ -75,7 +75,7 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| psrr fit's own floor, worst of 4 samples (psrr_floor) | at least 60 dB | 68.8 | 75.8 | 72.4 | extracted |
+| psrr fit's own floor, worst of 4 samples (psrr_floor) | at least 60 dB | 68.6 | 75.4 | 72.3 | extracted |
 | input-referred offset, worst of 4 samples (offset) | at most 0.02 FS | 0.0049 | 0.0049 | 0.0049 | extracted |
 | OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 12.7 | 3.8 | 15.6 | extracted |
 | VCM at READY (wakeup_vcm) | at most 5 mV | 0.99 | 0.80 | 1.08 | extracted |
@@ -90,15 +90,13 @@ Rows of the project's own, from the same run:
 | switch drive in power-down with CLK running (clock_pd_low) | at most 0.1 V | | | 0.00024 | schematic |
 | comparator decision for 1 mV (comparator_decision) | at most 5 ns | 3.09 | 4.27 | 2.48 | schematic |
 | comparator errors for +/-1 mV (comparator_errors) | 0 | 0 | 0 | 0 | schematic |
-| comparator offset, worst of 4 samples (comparator_offset) | at most 15 mV | 4.6 | not judged | not judged | schematic |
-| comparator kick on the summer's top plates (summer_kick) | at most 20 mV | 9.4 | 18.3 | 9.3 | schematic |
+| comparator offset, worst of 4 samples (comparator_offset) | at most 15 mV | 4.6 | 3.8 | 5.8 | schematic |
+| spread of the latch tail at the start of 15 decisions (comparator_tail_start) | at most 10 mV | 0.86 | 0.83 | 0.69 | schematic |
+| comparator kick on the summer's top plates (summer_kick) | at most 20 mV | 9.4 | 18.3 | 9.1 | schematic |
 | a short PD pulse restarts the wake-up count (sequencer_restart) | 1 | 1 | 1 | 1 | co-simulated |
 
-The comparator offset and the psrr floor and offset rows were judged at tt alone in this run,
-because a row with samples and no corners of its own is run at tt. The psrr bench ran its samples
-at every corner for the locked psrr row, so its floor and offset are printed above for all three.
-The three rows now name every corner; a comparator bench by hand on the schematic read 1.0 to
-5.8 mV over the same samples at the three corners.
+The comparator offset, the psrr floor and the offset rows are judged at every corner over the
+same four mismatch samples.
 
 The supply currents count the macro and the output branch of the PMOS mirror that feeds IBIAS.
 The reference currents (about 5 uA from VREFP to VREFN) and the 10 uA of the mirror's own
@@ -151,23 +149,26 @@ until the model, the sequencer's flow and the datasheet exist, with every open i
 ## CPU time
 
 Each ngspice run uses one thread. The table gives the wall-clock seconds of each run in the CI
-run, where the sign-off command ran eight simulations at a time on this 8-thread machine
-(`SIGNOFF_JOBS=8`), and so also the CPU seconds, because every run had a thread of its own. The
-threads share four cores, so a run alone is faster: a dc run at tt took 426 s on an idle machine.
+run, where the sign-off command ran four simulations at a time (`SIGNOFF_JOBS` defaults to the
+number of cores, at most four) on this 8-thread machine, and so also the CPU seconds, because
+every run had a thread of its own.
 
 | Bench | Runs | Clocks a run | Seconds a run |
 |---|---|---|---|
-| dc | 9 (3 inputs at 3 corners) | 296 | 1008 to 1079 |
-| psrr | 12 (4 samples at 3 corners) | 271 | 1311 to 1624 |
-| wakeup | 3 | 158 | 444 to 477 |
-| clkgen, comparator, summer_kick, sequencer_cosim | 16 | | under 60 |
-| ota1_loop, ota2_loop, ota1_noise, ota_headroom, switch | 11 | | under 10 |
+| dc | 9 (3 inputs at 3 corners) | 296 | 453 to 486 |
+| psrr | 12 (4 samples at 3 corners) | 271 | 295 to 336 |
+| wakeup | 3 | 158 | 219 to 236 |
+| clkgen, summer_kick, sequencer_cosim | 9 | | under 30 |
+| comparator | 15 (3 corners, and 4 samples at each) | | under 10 |
+| ota1_loop, ota2_loop, ota1_noise, ota_headroom, switch | 11 | | under 3 |
 
-That is about 480 CPU minutes (user time of the whole `.ci/run`, 67 minutes of wall clock), far
-over the 200 that CI may take. The psrr deck is the cause: to keep the simulator from flipping the
-comparator's latch at clock edges it now runs at a charge tolerance of 1e-15 C with 5 ns steps,
-which takes about four times as long as before (see the design failures). Making that deck cheaper
-without the flips is open.
+The whole `.ci/run` on a clean clone took 9066 CPU seconds (151 minutes, user time of the run and
+all its children) and 38.5 minutes of wall clock, against the 200 CPU minutes that CI may take.
+Of these, dc takes 71 minutes, psrr 63 and wakeup 11. The earlier psrr deck, with the
+comparator's latch in its loop, took 1311 to 1624 s a run and brought CI to about 480 CPU minutes
+(eight runs at a time); the design failures and the whole-modulator tolerance note tell why it
+changed.
+
 ## Sources
 
 | Folder | Contents |

@@ -62,7 +62,7 @@ tolerances agree on it within 7.2e-5 FS, so 3e-3 was kept.
 A dc run at tt on 0.5 FS took 426 s on an idle core: 69723 accepted and 23006 rejected time
 points over 296 clocks (236 accepted a clock, most of them on the clock edges), 4.3 Newton
 iterations a point and about 1 ms an iteration, nearly all of it in the device models. The
-psrr deck's settings (Gear, charge tolerance 5e-13) cut the points to 89 a clock and the run to
+settings of an earlier psrr deck (Gear, charge tolerance 5e-13) cut the points to 89 a clock and the run to
 213 s, and were tried for the whole modulator:
 
 | Settings | Offset shift at tt (FS) | Offset shift at ss_cold (FS) | Seconds a run, machine busy | Kept |
