@@ -75,11 +75,11 @@ trapezoidal rule at 3e-3 in under half the time (see the whole-modulator toleran
 
 **Second integrator left out of the supply-rejection deck.** The first deck without the latch
 also left out the summer and the second integrator. It read the earlier deck's figures within
-0.11 dB at tt, but in CI sample 1 at ss_cold read 67.1 dB, where the earlier deck had read
-75.6 dB. The second integrator shares VCM, VCMI and the bias block with the first and switches
-its capacitors onto VCM and VCMI each clock; which of these paths carries the difference has not
-been traced. With the second integrator (held in reset) and the summer back
-in the deck, the same sample reads 74.9 dB.
+0.11 dB at tt, but in a CI run sample 1 at ss_cold read 67.1 dB, where the earlier deck read
+75.6 dB in a run by hand. The second integrator shares VCM, VCMI and the bias block with the
+first and switches its capacitors onto VCM and VCMI each clock; which of these paths carries the
+difference has not been traced. With the second integrator (held in reset) and the summer back
+in the deck, the same sample reads 74.9 dB by hand.
 
 **Clock trunk beside a bottom plate.** With the flips gone, the extracted integrator still read
 only 50.7 to 51.6 dB at ff_hot, with a ripple term nearly equal in every mismatch sample. The
