@@ -151,3 +151,5 @@ mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see
 ## Sequencer
 
 **Outputs unknown with PD high from time zero.** The flip-flops were set only on a PD edge, so with PD high from the start and no edge the outputs stayed unknown. PD now forces the outputs directly as well.
+
+**Flip-flops unknown after the first release in the Icarus bench.** The bench first set PD high in its declaration, which raises no event, so the flip-flops' asynchronous reset never fired and every output was unknown after PD fell. The kit's flip-flops reset on the level, so this was the bench's fault and not the design's. The bench and the reset test now raise PD from unknown after power-up, as it rises while VDD ramps.
