@@ -65,19 +65,28 @@ module wake_seq #(
 
 endmodule
 
-// Latch-based clock gate, the behaviour of the kit's sky130_fd_sc_hd__dlclkp.
-// The enable passes while the clock is low, so the gated clock never glitches.
+// Clock gate: the kit's latch-based cell in synthesis, so that placement can't split the latch
+// from its AND gate, and the same behaviour for Icarus and co-simulation. The enable passes while
+// the clock is low, so the gated clock never glitches.
 module clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
 );
 
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 cell (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated_clk)
+  );
+`else
   logic enable_latched;
 
   always_latch
     if (!clk) enable_latched <= enable;
 
   assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
