@@ -13,14 +13,17 @@ SEQUENCER := build/wake_seq/wake_seq.vvp
 LAYOUT := build/layout/integ1.gds
 EXTRACTED := build/extracted/integ1_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+FLOW_RESULTS := build/flow/results/sky130hd/wake_seq/base
+FLOW_TIMING := build/flow/reports/sky130hd/wake_seq/base/corner_timing.txt
+SEQUENCER_CELLS := build/flow/wake_seq_cells.spice
 
 VIN ?= 0.25
 CORNER ?= tt
 # parallel simulations of the sign-off run; more than four on one machine slow each run down
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all netlists sequencer layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
-all: netlists sequencer layout extracted venv
+.PHONY: all netlists sequencer flow layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
+all: netlists sequencer flow layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
 venv: $(VENV)/.installed
@@ -62,6 +65,14 @@ layout-png: $(LAYOUT)
 $(SEQUENCER): rtl/wake_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/wake_seq.sv
+
+# the sequencer through the stock OpenROAD flow on two threads, and its routed cells as SPICE for
+# the wakeup bench
+flow: $(SEQUENCER_CELLS)
+$(FLOW_TIMING): rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc flow/timing.tcl flow/run.sh
+	bash flow/run.sh
+$(SEQUENCER_CELLS): $(FLOW_TIMING) tools/cells_to_spice.py
+	python3 tools/cells_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.def $@
 
 # one bench at one corner by hand, through the sign-off command so that the corners are the lock's:
 # make sim BENCH=dc CORNER=tt AT="vin_fs=0.5" RUNDIR=build/run/hand

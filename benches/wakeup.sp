@@ -14,6 +14,7 @@
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/dsm.spice
+.include $ROOT/build/flow/wake_seq_cells.spice
 .include $ROOT/benches/include/macro_pins.sp
 
 * supply ramps with power-down held high
@@ -25,11 +26,19 @@ vpd_src pd_s 0 pwl(0 0 {tramp} {vdd} {trelease1} {vdd} {trelease1+1n} 0
 rpd pd_s pd 50
 
 xdut vdd 0 inp inn vrefp vrefn ibias clk pd dout ready dsm
+
+* The co-simulated sequencer draws nothing from the supply, so the routed cells of the same logic
+* sit on vdd beside it, on the same CLK and PD, with the input load of the buffers that they drive.
+xseq_cells vdd 0 pd clk seq_ready seq_pre seq_rst wake_seq
+cseq_ready seq_ready 0 2f
+cseq_pre seq_pre 0 6f
+cseq_rst seq_rst 0 6f
+
 cload_dout dout 0 10f
 cload_ready ready 0 10f
 
 .tran 10n {tstop}
-.save v(clk) v(pd) v(ready) v(xdut.pre) i(vsupply) i(vrefp_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+.save v(clk) v(pd) v(ready) v(seq_ready) v(xdut.pre) i(vsupply) i(vrefp_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 .save v(xdut.xint1.gp) v(xdut.xint1.gn) v(xdut.xint2.gp) v(xdut.xint2.gn) v(xdut.vcmi)
 
 .control
@@ -46,5 +55,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 let pre = v(xdut.pre)
-wrdata wakeup.txt v(clk) v(pd) v(ready) pre isupply ireference cm1 cm2 vcm in1 in2 vcmi
+let cells_ready = v(seq_ready)
+wrdata wakeup.txt v(clk) v(pd) v(ready) pre cells_ready isupply ireference cm1 cm2 vcm in1 in2 vcmi
 .endc

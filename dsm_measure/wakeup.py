@@ -1,5 +1,5 @@
-"""Wake-up time, common mode at READY and supply current over two power-down cycles
-(python3 -m dsm_measure.wakeup)."""
+"""Wake-up time, common mode at READY, supply current and the sequencer cells' READY over two
+power-down cycles (python3 -m dsm_measure.wakeup)."""
 
 import sys
 
@@ -22,6 +22,7 @@ def measure(columns, vdd, path="wakeup.txt"):
     pd = column(columns, "v(pd)", path)
     pre = column(columns, "pre", path)
     ready = column(columns, "v(ready)", path)
+    cells_ready = column(columns, "cells_ready", path)
     supply = column(columns, "isupply", path)
     reference = column(columns, "ireference", path)
     cm = [column(columns, "cm1", path), column(columns, "cm2", path)]
@@ -51,6 +52,16 @@ def measure(columns, vdd, path="wakeup.txt"):
             raise MeasureError(f"{path}: READY does not rise after the PD release at {release * 1e6:.3f} us")
         readies.append(later[0])
     readies = np.array(readies)
+
+    # READY of the routed sequencer cells against the co-simulated copy
+    cells_rises = rising_edges(t, cells_ready, threshold)
+    cells_errors = []
+    for release, limit, ready_time in zip(releases, (second_power_down, t[-1]), readies):
+        later = cells_rises[(cells_rises > release) & (cells_rises <= limit)]
+        if later.size == 0:
+            raise MeasureError(f"{path}: READY of the sequencer cells does not rise after the PD release at "
+                               f"{release * 1e6:.3f} us")
+        cells_errors.append(abs(later[0] - ready_time))
 
     # wake-up time and common mode at READY
     ready_us = np.max(readies - releases) * 1e6
@@ -105,6 +116,7 @@ def measure(columns, vdd, path="wakeup.txt"):
         "vcm_at_pre_mv": vcm_at_pre * 1e3,
         "vcm_at_ready_mv": vcm_at_ready * 1e3,
         "vcm_excursion_mv": vcm_excursion * 1e3,
+        "cells_ready_error_ns": max(cells_errors) * 1e9,
     }
     if active_clocks < ACTIVE_CLOCKS:
         figures["active_clocks"] = active_clocks

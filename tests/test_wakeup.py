@@ -26,7 +26,7 @@ def step(level_times, t):
 
 def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -12e-3)),
                  vcm_bumps=(-20e-3, 35e-3), active_clocks=64, inputs_at_ready=((4e-3, -2e-3), (-9e-3, 6e-3)),
-                 vcm_at_pre=(1e-3, -2e-3)):
+                 vcm_at_pre=(1e-3, -2e-3), cells_lag=(2e-9, -3e-9)):
     """Two power-down cycles as the wakeup bench writes them."""
     release1 = 2.0e-6
     ready1 = release1 + delays[0]
@@ -46,6 +46,7 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
     corners = [time for time, _ in clk_points]
     pre_times = [release1 + delays[0] - 12 * PERIOD, release2 + delays[1] - 12 * PERIOD]
     events = [release1, ready1, active_start, power_down2, release2, ready2, *pre_times,
+              ready1 + cells_lag[0], ready2 + cells_lag[1],
               (pre_times[0] + ready1) / 2, (pre_times[1] + ready2) / 2]
     t = np.unique(np.concatenate((grid, corners, np.add.outer(events, [-EDGE, -EDGE / 2, 0, EDGE / 2, EDGE]).ravel(),
                                   [end])))
@@ -53,6 +54,8 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
     columns = {"time": t, "v(clk)": pwl(clk_points, t)}
     columns["v(pd)"] = step([(0, VDD), (release1, 0), (power_down2, VDD), (release2, 0)], t)
     columns["v(ready)"] = step([(0, 0), (ready1, VDD), (power_down2, 0), (ready2, VDD)], t)
+    columns["cells_ready"] = step([(0, 0), (ready1 + cells_lag[0], VDD), (power_down2, 0),
+                                   (ready2 + cells_lag[1], VDD)], t)
     pre1 = release1 + delays[0] - 12 * PERIOD
     pre2 = release2 + delays[1] - 12 * PERIOD
     columns["pre"] = step([(0, VDD), (pre1, 0), (power_down2, VDD), (pre2, 0)], t)
@@ -189,3 +192,21 @@ def test_missing_column():
 def test_input_cm_error_is_the_worst_amplifier_and_cycle_against_vcmi(inputs_at_ready):
     figures = wakeup.measure(wakeup_waves(inputs_at_ready=inputs_at_ready), VDD)
     assert figures["input_cm_error_mv"] == pytest.approx(9.0, abs=0.05)
+
+
+@pytest.mark.parametrize("lag", [(2e-9, -3e-9), (-3e-9, 2e-9), (3e-9, 1e-9)])
+def test_cells_ready_error_is_the_worse_wake_up(lag):
+    figures = wakeup.measure(wakeup_waves(cells_lag=lag), VDD)
+    assert figures["cells_ready_error_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_cells_ready_one_clock_late():
+    figures = wakeup.measure(wakeup_waves(cells_lag=(2e-9, PERIOD)), VDD)
+    assert figures["cells_ready_error_ns"] == pytest.approx(390.6, abs=0.1)
+
+
+def test_cells_ready_never_rising_is_an_error():
+    columns = wakeup_waves()
+    columns["cells_ready"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasureError, match="READY of the sequencer cells does not rise"):
+        wakeup.measure(columns, VDD)

@@ -153,3 +153,5 @@ mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see
 **Outputs unknown with PD high from time zero.** The flip-flops were set only on a PD edge, so with PD high from the start and no edge the outputs stayed unknown. PD now forces the outputs directly as well.
 
 **Flip-flops unknown after the first release in the Icarus bench.** The bench first set PD high in its declaration, which raises no event, so the flip-flops' asynchronous reset never fired and every output was unknown after PD fell. The kit's flip-flops reset on the level, so this was the bench's fault and not the design's. The bench and the reset test now raise PD from unknown after power-up, as it rises while VDD ramps.
+
+**PD to the outputs had no time in the first constraints.** The first SDC bounded every path from PD at 20 ns and gave the outputs an output delay of 20 ns as well, so the path from PD through the output gating had a required time of 0 and missed by 0.93 ns at the slow corner. The outputs now have 5 ns of output delay, which stands for the macro's buffers to the switches, and PD's bound is 10 ns, which leaves 3.4 ns of slack.
