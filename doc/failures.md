@@ -155,3 +155,5 @@ mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see
 **Flip-flops unknown after the first release in the Icarus bench.** The bench first set PD high in its declaration, which raises no event, so the flip-flops' asynchronous reset never fired and every output was unknown after PD fell. The kit's flip-flops reset on the level, so this was the bench's fault and not the design's. The bench and the reset test now raise PD from unknown after power-up, as it rises while VDD ramps.
 
 **PD to the outputs had no time in the first constraints.** The first SDC bounded every path from PD at 20 ns and gave the outputs an output delay of 20 ns as well, so the path from PD through the output gating had a required time of 0 and missed by 0.93 ns at the slow corner. The outputs now have 5 ns of output delay, which stands for the macro's buffers to the switches, and PD's bound is 10 ns, which leaves 3.4 ns of slack.
+
+**Routed sequencer cells counting wrong at loose tolerance.** Simulated alone at ff_hot with the whole-modulator reltol of 3e-3, the kit flip-flops of the routed sequencer changed state at falling clock edges, against their D inputs. PRE fell 1, 17 and 18 clocks after the release instead of once at 18. At 3e-4 every output was still four clocks late. From 1e-4 the count is exact (PRE at 18, RST at 26, READY at 30). In the wakeup deck the modulator keeps the time steps short, so the cells' READY lands within 0.22 ns of the co-simulated READY at 3e-3. The wakeup bench prints that distance (cells_ready_error_ns), so a wrong count in the cells fails a row.
