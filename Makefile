@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/wake_seq/wake_seq.vvp
+MODEL := build/model/dsm_model.vvp
 LAYOUT := build/layout/integ1.gds
 EXTRACTED := build/extracted/integ1_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,8 +20,8 @@ CORNER ?= tt
 # parallel simulations of the sign-off run; more than four on one machine slow each run down
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all netlists sequencer layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
-all: netlists sequencer layout extracted venv
+.PHONY: all netlists sequencer model layout extracted layout-png venv run sim review-wakeup crossings reltol-check sweep test pytest signoff clean
+all: netlists sequencer model layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
 venv: $(VENV)/.installed
@@ -62,6 +63,12 @@ layout-png: $(LAYOUT)
 $(SEQUENCER): rtl/wake_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/wake_seq.sv
+
+# real-number model behind the sequencer; the model and agreement benches build their own copy
+model: $(MODEL)
+$(MODEL): model/dsm_model.sv model/dsm_bench.sv rtl/wake_seq.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 # one bench at one corner by hand, through the sign-off command so that the corners are the lock's:
 # make sim BENCH=dc CORNER=tt AT="vin_fs=0.5" RUNDIR=build/run/hand
