@@ -94,6 +94,16 @@ reltol-check: all
 run: all
 	$(MAKE) -s sim BENCH=dc CORNER=$(CORNER) AT=vin_fs=$(VIN) RUNDIR=build/run/main
 
+# SNDR against input level at every corner on the model, from each corner's model bench, written to
+# doc/model_sweep.md and doc/model_sweep.csv; the spectra at tt and the worst corner stay in build/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_JOBS ?= 2
+sweep: all
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/dsm.toml model --corner $$corner --out build/sweep/bench_$$corner || exit 1; done
+	$(PYTHON) tools/model_sweep.py build/sweep $(SWEEP_JOBS) \
+	  $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/sweep/bench_$(corner)/spec/model/$(corner))
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 

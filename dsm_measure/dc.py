@@ -9,7 +9,8 @@ from .waves import MeasureError, column, rising_edges, sample
 FIRST_EDGE_AFTER_READY = 5
 
 
-def measure(columns, vdd, vin_fs, path="dc.txt"):
+def bits_after_ready(columns, vdd, path="dc.txt"):
+    """DOUT at LENGTH rising CLK edges from the FIRST_EDGE_AFTER_READY-th edge after READY rises."""
     t = column(columns, "time", path)
     clk = column(columns, "v(clk)", path)
     dout = column(columns, "v(dout)", path)
@@ -27,8 +28,11 @@ def measure(columns, vdd, vin_fs, path="dc.txt"):
         raise MeasureError(
             f"{path}: {edges.size} rising CLK edges after READY, {first + LENGTH} needed")
     edges = edges[first:first + LENGTH]
+    return (sample(t, dout, edges) > threshold).astype(int)
 
-    bits = (sample(t, dout, edges) > threshold).astype(int)
+
+def measure(columns, vdd, vin_fs, path="dc.txt"):
+    bits = bits_after_ready(columns, vdd, path)
     mean = sinc2_mean(bits)
     return {
         "sinc2_mean": mean,

@@ -1,12 +1,10 @@
 `timescale 1ns/1ps
 
-// Real-number model of the second-order single-bit modulator. The comparator decides at each
-// falling CLK edge on u + k1 x1 + k2 x2, DOUT shows the decision from the next rising edge, and
-// both integrators take their charge in the phase that follows the decision, as in the circuit.
-// Each integrator has the leak and gain error of its OTA's finite gain, slewing and exponential
-// settling, and clipping at the OTA's output swing; integrator 1 adds the input-referred offset,
-// kT/C and OTA noise, and integrator 2 the kT/C of Cs2. Every figure comes from the parameter
-// file named by +params; signals are in units of full scale (FS).
+// Real-number model of the second-order single-bit modulator, in units of full scale (FS). The
+// comparator decides on u + k1 x1 + k2 x2 at each falling CLK edge, DOUT shows the decision from
+// the next rising edge, and both integrators take their charge in the phase after the decision.
+// Each integrator has its OTA's finite gain, slewing, settling and swing, and the first adds the
+// input-referred offset and noise, with every figure read from the file named by +params.
 module dsm_model (
     input  logic clk,
     input  logic rst,
@@ -22,7 +20,6 @@ module dsm_model (
   localparam real FLICKER_HIGH_HZ = 10.0e3;
   localparam int FLICKER_POLES = 9;
 
-  // parameter file
   string names[$];
   real values[$];
   logic loaded = 1'b0;
@@ -49,6 +46,7 @@ module dsm_model (
   real spare;
   logic spare_ready = 1'b0;
 
+  // parameter file: lines of 'name = number', # starts a comment
   function automatic logic is_number(string text);
     int i, digits, exponent_digits;
     byte c;

@@ -151,3 +151,28 @@ mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see
 ## Sequencer
 
 **Outputs unknown with PD high from time zero.** The flip-flops were set only on a PD edge, so with PD high from the start and no edge the outputs stayed unknown. PD now forces the outputs directly as well.
+
+## Real-number model and its block benches
+
+**Sequencer counter unknown in the model's testbench.** With PD high from time zero, the model's
+testbench never gave the sequencer a PD edge, so its counter stayed unknown after the release and
+READY never rose. The testbench now raises PD 1 ns into the run, as the transistor benches' PD
+source does from 0 V.
+
+**Swing sweep needed gmin stepping.** A DC sweep of the OTAs in a unity differential loop fell back
+to gmin stepping at 580 of 641 points and took 35 s. The swing bench ramps the loop's set point in a
+transient instead (1 s). Without loads the instantaneous feedback loops oscillated in time, and a
+common-mode servo gain of 10 made the common-mode loop oscillate too; 2 pF per output and a servo
+gain of 1 hold both loops steady.
+
+**Operating point lost through the ties.** In the slew bench, 1 GH inductors that tie the floating
+OTA inputs to their steady-state levels stopped the transient at its first step (timestep too
+small). Ties of 1 TOhm let the switches' junction leakage lift the second OTA's inputs to 0.78 V and
+its outputs to the rail, so integ2's step read 0.06 V instead of 0.2 V. Ties of 1 GOhm hold the
+operating point within a millivolt and keep the injected charge for milliseconds.
+
+**Slew read from the kick through Ci.** With a 1 ns charge pulse into the OTA inputs, the output
+first jumped by 1.3 V through Ci and the steepest slope (595 V/us) was that jump, not the OTA's
+slewing. The first integrator now takes its step through the Cs1 switches from the references, the
+second through a real phase-1 to phase-2 transfer, and the slew rate is the mean slope between 20 %
+and 80 % of the way from the farthest point to the settled value (9.5 V/us for OTA1 at tt).
