@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Real-number model of the second-order single-bit modulator, in units of full scale (FS). The
-// comparator decides on u + k1 x1 + k2 x2 at each falling CLK edge, DOUT shows the decision from
+// comparator decides on u + k1 x1 + k2 x2 at each falling CLK edge, DOUT holds the decision across
 // the next rising edge, and both integrators take their charge in the phase after the decision.
 // Each integrator has its OTA's finite gain, slewing, settling and swing, and the first adds the
 // input-referred offset and noise, with every figure read from the file named by +params.
@@ -40,7 +40,7 @@ module dsm_model (
   real flicker_drive[FLICKER_POLES];
   real flicker_state[FLICKER_POLES];
 
-  logic decision = 1'b0;
+  logic decision;
   int clipped1 = 0, clipped2 = 0;
   integer random_state;
   real spare;
@@ -238,6 +238,10 @@ module dsm_model (
     decision = u + k1 * x1 + k2 * x2 + comparator_offset_fs >= 0.0;
     v = decision ? 1.0 : -1.0;
 
+    // The SR latch holds the decision from a few ns after the falling edge, so DOUT is valid
+    // across the next rising edge.
+    dout <= decision;
+
     e1 = u + input_offset - v;
     e2 = x1;
     if (sigma1 > 0.0) e1 += sigma1 * gaussian();
@@ -257,7 +261,5 @@ module dsm_model (
     x1 <= x1_next;
     x2 <= x2_next;
   end
-
-  always @(posedge clk) dout <= decision;
 
 endmodule

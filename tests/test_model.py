@@ -139,3 +139,13 @@ def test_line_without_equals_fails(program, tmp_path):
 
 def test_repeated_key_fails(program, tmp_path):
     expect_failure(program, tmp_path, lines(ideal()) + "k1 = 4\n", "k1 given twice")
+
+
+def test_dout_at_an_edge_is_the_decision_of_the_transfer_before_it(program, tmp_path):
+    # As in the transistor runs: x1 just before rising edge k+1 is x1 before edge k plus
+    # b1 (u - v), with v the DOUT sampled at edge k+1.
+    model_run.simulate(program, write(tmp_path, ideal()), tmp_path, "dc", 64, dc=0.3, trace=True)
+    trace = np.loadtxt(tmp_path / "dc.trace", skiprows=1)
+    v = 2.0 * trace[:, 1] - 1.0
+    x1 = trace[:, 2]
+    assert np.allclose(np.diff(x1), 0.5 * (0.3 - v[1:]), atol=1e-4)

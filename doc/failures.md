@@ -176,3 +176,19 @@ first jumped by 1.3 V through Ci and the steepest slope (595 V/us) was that jump
 slewing. The first integrator now takes its step through the Cs1 switches from the references, the
 second through a real phase-1 to phase-2 transfer, and the slew rate is the mean slope between 20 %
 and 80 % of the way from the farthest point to the settled value (9.5 V/us for OTA1 at tt).
+
+**Model's DOUT one clock late.** The model first set DOUT at the rising CLK edge, so a testbench that
+samples DOUT at that edge read the decision of the clock before. Against a transistor dc run at tt
+on 0.5 FS made at reltol 1e-4, the model's bits matched the transistors' shifted by one clock while
+x1 matched at the same edges. DOUT now takes the decision at the falling edge, as D does once the
+SR latch has it, and the 25 bits after READY that the run held match bit for bit. A unit test checks
+that the step of x1 before each edge follows the DOUT sampled at that edge.
+
+**Comparator decisions in the whole-modulator decks.** In the dc deck at its reltol of 3e-3 (tt,
+0.5 FS), 13 of the first 39 decisions after PRE's release went against the sign of the summer's
+output, at inputs of up to 27 mV (0.7 FS of u + k1 x1 + k2 x2), so the transistor bitstream departs
+from the model's at the first decision after RST's release. A copy of the same deck at reltol 1e-4,
+run for 60 clocks, made no wrong decision and matches the model. The sinc2 means are not moved much
+(0.50109 at 3e-3 against the model's 0.49988), but the bitstreams of the 3e-3 decks are not the
+circuit's decision for decision. This is not mended here, because the dc deck's tolerance is set
+for the whole-modulator runs (see the whole-modulator tolerance note).
