@@ -5,7 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-
 from . import blocks, cli, model_run, spectrum
 from .waves import MeasureError
 
