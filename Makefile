@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/wake_seq/wake_seq.vvp
+MODEL := build/model/dsm_model.vvp
 LAYOUT := build/layout/integ1.gds
 EXTRACTED := build/extracted/integ1_merged.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -22,8 +23,8 @@ CORNER ?= tt
 # parallel simulations of the sign-off run; more than four on one machine slow each run down
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all netlists sequencer flow layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
-all: netlists sequencer flow layout extracted venv
+.PHONY: all netlists sequencer flow model layout extracted layout-png venv run sim review-wakeup crossings reltol-check sweep test pytest signoff clean
+all: netlists sequencer flow model layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
 venv: $(VENV)/.installed
@@ -74,6 +75,12 @@ $(FLOW_TIMING): rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc flow/timing.tcl
 $(SEQUENCER_CELLS): $(FLOW_TIMING) tools/cells_to_spice.py
 	python3 tools/cells_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.def $@
 
+# real-number model behind the sequencer; the model and agreement benches build their own copy
+model: $(MODEL)
+$(MODEL): model/dsm_model.sv model/dsm_bench.sv rtl/wake_seq.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 # one bench at one corner by hand, through the sign-off command so that the corners are the lock's:
 # make sim BENCH=dc CORNER=tt AT="vin_fs=0.5" RUNDIR=build/run/hand
 BENCH ?= dc
@@ -97,6 +104,16 @@ reltol-check: all
 # the modulator on a DC input, with its sinc2 mean
 run: all
 	$(MAKE) -s sim BENCH=dc CORNER=$(CORNER) AT=vin_fs=$(VIN) RUNDIR=build/run/main
+
+# SNDR against input level at every corner on the model, from each corner's model bench, written to
+# doc/model_sweep.md and doc/model_sweep.csv; the spectra at tt and the worst corner stay in build/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_JOBS ?= 2
+sweep: all
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/dsm.toml model --corner $$corner --out build/sweep/bench_$$corner || exit 1; done
+	$(PYTHON) tools/model_sweep.py build/sweep $(SWEEP_JOBS) \
+	  $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/sweep/bench_$(corner)/spec/model/$(corner))
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -157,3 +157,44 @@ mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see
 **PD to the outputs had no time in the first constraints.** The first SDC bounded every path from PD at 20 ns and gave the outputs an output delay of 20 ns as well, so the path from PD through the output gating had a required time of 0 and missed by 0.93 ns at the slow corner. The outputs now have 5 ns of output delay, which stands for the macro's buffers to the switches, and PD's bound is 10 ns, which leaves 3.4 ns of slack.
 
 **Routed sequencer cells counting wrong at loose tolerance.** Simulated alone at ff_hot with the whole-modulator reltol of 3e-3, the kit flip-flops of the routed sequencer changed state at falling clock edges, against their D inputs. PRE fell 1, 17 and 18 clocks after the release instead of once at 18. At 3e-4 every output was still four clocks late. From 1e-4 the count is exact (PRE at 18, RST at 26, READY at 30). In the wakeup deck the modulator keeps the time steps short, so the cells' READY lands within 0.22 ns of the co-simulated READY at 3e-3. The wakeup bench prints that distance (cells_ready_error_ns), so a wrong count in the cells fails a row.
+
+## Real-number model and its block benches
+
+**Sequencer counter unknown in the model's testbench.** With PD high from time zero, the model's
+testbench never gave the sequencer a PD edge, so its counter stayed unknown after the release and
+READY never rose. The testbench now raises PD 1 ns into the run, as the transistor benches' PD
+source does from 0 V.
+
+**Swing sweep needed gmin stepping.** A DC sweep of the OTAs in a unity differential loop fell back
+to gmin stepping at 580 of 641 points and took 35 s. The swing bench ramps the loop's set point in a
+transient instead (1 s). Without loads the instantaneous feedback loops oscillated in time, and a
+common-mode servo gain of 10 made the common-mode loop oscillate too; 2 pF per output and a servo
+gain of 1 hold both loops steady.
+
+**Operating point lost through the ties.** In the slew bench, 1 GH inductors that tie the floating
+OTA inputs to their steady-state levels stopped the transient at its first step (timestep too
+small). Ties of 1 TOhm let the switches' junction leakage lift the second OTA's inputs to 0.78 V and
+its outputs to the rail, so integ2's step read 0.06 V instead of 0.2 V. Ties of 1 GOhm hold the
+operating point within a millivolt and keep the injected charge for milliseconds.
+
+**Slew read from the kick through Ci.** With a 1 ns charge pulse into the OTA inputs, the output
+first jumped by 1.3 V through Ci and the steepest slope (595 V/us) was that jump, not the OTA's
+slewing. The first integrator now takes its step through the Cs1 switches from the references, the
+second through a real phase-1 to phase-2 transfer, and the slew rate is the mean slope between 20 %
+and 80 % of the way from the farthest point to the settled value (9.5 V/us for OTA1 at tt).
+
+**Model's DOUT one clock late.** The model first set DOUT at the rising CLK edge, so a testbench that
+samples DOUT at that edge read the decision of the clock before. Against a transistor dc run at tt
+on 0.5 FS made at reltol 1e-4, the model's bits matched the transistors' shifted by one clock while
+x1 matched at the same edges. DOUT now takes the decision at the falling edge, as D does once the
+SR latch has it, and the 25 bits after READY that the run held match bit for bit. A unit test checks
+that the step of x1 before each edge follows the DOUT sampled at that edge.
+
+**Comparator decisions in the whole-modulator decks.** In the dc deck at its reltol of 3e-3 (tt,
+0.5 FS), 13 of the first 39 decisions after PRE's release went against the sign of the summer's
+output, at inputs of up to 27 mV (0.7 FS of u + k1 x1 + k2 x2), so the transistor bitstream departs
+from the model's at the first decision after RST's release. A copy of the same deck at reltol 1e-4,
+run for 60 clocks, made no wrong decision and matches the model. The sinc2 means are not moved much
+(0.50109 at 3e-3 against the model's 0.49988), but the bitstreams of the 3e-3 decks are not the
+circuit's decision for decision. This is not mended here, because the dc deck's tolerance is set
+for the whole-modulator runs (see the whole-modulator tolerance note).
