@@ -19,7 +19,7 @@ CORNER ?= tt
 # parallel simulations of the sign-off run; more than four on one machine slow each run down
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all netlists sequencer layout extracted layout-png venv run sim review-wakeup crossings reltol-check test pytest signoff clean
+.PHONY: all netlists sequencer layout extracted layout-png venv run sim review-wakeup crossings reltol-check klu-check test pytest signoff clean
 all: netlists sequencer layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
@@ -81,7 +81,11 @@ crossings: all
 
 # the whole-modulator tolerance against reltol 1e-4 on dc runs at tt and ss_cold (outside CI)
 reltol-check: all
-	bash tools/reltol_check.sh
+	bash tools/solver_check.sh reltol
+
+# the whole-modulator decks on KLU against Sparse 1.3, figures and CPU seconds (outside CI)
+klu-check: all
+	bash tools/solver_check.sh klu
 
 # the modulator on a DC input, with its sinc2 mean
 run: all

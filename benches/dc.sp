@@ -11,6 +11,10 @@
 .include $ROOT/spice/dsm.spice
 .include $ROOT/benches/include/macro_pins.sp
 
+* KLU in place of Sparse 1.3 takes about a quarter off the CPU time and moved neither the sinc2
+* mean beyond its own scatter nor the fitted offset at any corner (Whole-modulator tolerance, KLU).
+.options klu
+
 vsupply vdd 0 {vdd}
 vbref_src vbref 0 {vdd}
 

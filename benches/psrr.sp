@@ -15,8 +15,9 @@
 
 * The tolerance of the whole-modulator decks. With no latch in the deck, trapezoidal steps at
 * 3e-3 read the rejection of the earlier deck with its latch within 0.8 dB in under half the
-* time; doc/tolerance.md holds the runs.
+* time, and KLU takes a further fifth off; Whole-modulator tolerance holds the runs.
 .options reltol=3e-3
+.options klu
 
 .include $ROOT/spice/switches.spice
 .include $ROOT/spice/integ1.spice

@@ -16,6 +16,9 @@
 .include $ROOT/spice/dsm.spice
 .include $ROOT/benches/include/macro_pins.sp
 
+* This deck stays on Sparse 1.3. READY rises within a nanosecond of a CLK edge, where the output
+* common mode falls by about 5 mV in a nanosecond, so KLU moved its figure at READY by 2.6 mV.
+
 * supply ramps with power-down held high
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbref_src vbref 0 pwl(0 0 {tramp} {vdd})
