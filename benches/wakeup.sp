@@ -17,6 +17,12 @@
 .include $ROOT/build/flow/wake_seq_cells.spice
 .include $ROOT/benches/include/macro_pins.sp
 
+* KLU in place of Sparse 1.3 takes about 30 % off the CPU time with the routed sequencer cells in
+* the deck. READY rises within a nanosecond of a CLK edge, where the output common mode falls by
+* about 5 mV in a nanosecond, so KLU moved cm_error_mv by 2.6 mV at tt and every other figure by
+* less than its last digit (Whole-modulator tolerance, KLU).
+.options klu
+
 * supply ramps with power-down held high
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbref_src vbref 0 pwl(0 0 {tramp} {vdd})
