@@ -132,6 +132,18 @@ open loop, up to 1.79 V, and each clock the CMFB's C1 carries charge from the ou
 about 1 uA into the string's 25 kOhm. VCM is back within 1.4 mV by READY and the output common
 mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see the design review).
 
+**Common mode at READY moved with the solver.** Rerun on KLU by `make klu-check`, the wakeup deck
+read the output common mode at READY 8.77 mV from 0.9 V at tt against 6.18 mV on Sparse 1.3, while
+its other figures at tt stayed within 0.003 mV and 0.01 uW. READY rises 0.6 to 0.7 ns after a
+rising CLK edge, on the switching step of the integrators, where the first integrator's common mode
+falls by about 5 mV in a nanosecond, and on KLU READY came 0.12 ns earlier at the second release.
+At ss_cold the figure moved by 0.66 mV in another way. There the common mode of the first
+integrator already differed by 0.65 mV 5 ns ahead of the edge at the first release and agreed
+within 0.03 mV at the second, so the two solvers had left the integrators in slightly different
+states after the first wake-up. The wakeup deck stays on Sparse 1.3. The figure still carries this
+scatter against any other change that moves an event by a fraction of a nanosecond, which is small
+beside its 30 mV limit.
+
 ## Comparator
 
 **Latch loading the StrongARM unequally.** With the NAND latch wired straight onto the StrongARM outputs, its held state loaded the two sides differently, and every 1 mV decision went the same way (held at ss_cold, flipped at tt). Equal two-inverter buffers with a low-threshold first stage now sit between them.

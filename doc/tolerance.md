@@ -113,3 +113,111 @@ simulator's own scatter. The fit's floor moves with the deck and not with the to
 tt, and 76.2 to 76.3 dB at ss_cold for the earlier deck and for the present one at either
 tolerance. The deck keeps
 the trapezoidal rule at 3e-3, the tolerance of the whole-modulator decks.
+
+## KLU
+
+The dc and psrr decks solve their matrices with KLU (`.options klu`) in place of Sparse 1.3, which
+ngspice uses in these decks unless told otherwise, and run about a quarter faster for it. The wakeup deck stays
+on Sparse 1.3 (see below). Note that KLU breaks .noise, so a noise deck keeps `.options sparse`.
+
+`make klu-check` runs dc at every corner on -0.5 and +0.5 FS, psrr mismatch sample 1 at tt and
+ss_cold, and wakeup at every corner through the sign-off command. It then reruns each deck that the
+command wrote twice, as written and on the other solver, the two side by side under /usr/bin/time
+so that both see the same load. The rerun as written must repeat the sign-off run's wave file byte
+for byte, and each log must name its solver. `dsm_measure.tolerance` compares the pairs, dc as in
+the reltol check and psrr and wakeup by their own measurements. For dc it also gives the spread of
+the sinc2 mean over six windows, the bench's own and those started one to five clocks later, and the
+earliest and latest DOUT transition after a rising CLK edge, where a latch flipped by the solver
+would show. Since the dc deck now holds KLU, `make reltol-check` compares 3e-3 with 1e-4 on KLU too,
+whereas the runs recorded above were on Sparse 1.3.
+
+### Recorded run
+
+Two runs of `make klu-check` gave the same figures to the last digit: the second at commit 12bc821,
+and the first on the same decks with the KLU line still in the macro pin include, so that wakeup
+was written on KLU and compared against Sparse 1.3. The decks hold the extracted first integrator
+(capacitance only) and the other blocks from their schematics, with mismatch off in dc and wakeup.
+The spread is that of the sinc2 mean over the six windows.
+
+| Corner | Input | Sinc2 mean, KLU | Sinc2 mean, Sparse | Spread, KLU | Spread, Sparse | Bits that differ (of 257) | First differing clock |
+|---|---|---|---|---|---|---|---|
+| tt | -0.5 | -0.500969 | -0.500848 | 1.2e-4 | 2.4e-4 | 26 | 111 |
+| tt | +0.5 | 0.501090 | 0.501090 | 4.8e-4 | 4.8e-4 | 28 | 152 |
+| ss_cold | -0.5 | -0.500727 | -0.500848 | 3.6e-4 | 1.2e-4 | 36 | 25 |
+| ss_cold | +0.5 | 0.500969 | 0.500969 | 3.6e-4 | 1.2e-4 | 17 | 1 |
+| ff_hot | -0.5 | -0.500969 | -0.501090 | 3.6e-4 | 1.2e-4 | 47 | 38 |
+| ff_hot | +0.5 | 0.501090 | 0.501696 | 1.2e-4 | 6.1e-4 | 26 | 120 |
+
+| Corner | Gain, KLU | Gain, Sparse | Offset, KLU (FS) | Offset, Sparse (FS) | Offset shift (FS) |
+|---|---|---|---|---|---|
+| tt | 0.499397 | 0.499401 | 1.48e-5 | 1.64e-5 | 1.6e-6 |
+| ss_cold | 0.499481 | 0.499489 | 2.19e-5 | 1.69e-5 | 5.0e-6 |
+| ff_hot | 0.499394 | 0.499408 | 2.61e-5 | 2.05e-5 | 5.6e-6 |
+
+The sinc2 mean moves in steps of 1.21e-4 FS, which is what a pair of neighbouring bits swapped in
+the 256-clock window gives. KLU moved it by one step or none in five runs, and by five steps
+(6.1e-4 FS) at ff_hot on +0.5 FS, where the Sparse run alone spreads by the same 6.1e-4 FS over
+its six windows. So on KLU the dc_mean figure at ff_hot reads 0.0011 FS where the CI run of
+2026-12-23 read 0.0017, a move inside the scatter of a single window and 3 % of the 0.02 FS limit.
+The fitted offset moved by at most 5.6e-6 FS and the gain by 2.8e-5 of itself, against the 1e-3 FS
+allowed for the tolerance. In every run on either solver DOUT changed only 198.5 to 203.5 ns after
+a rising CLK edge, in the decision that follows the falling edge, so no latch was flipped at an
+edge. The dc deck keeps KLU. The 0 FS input of the dc_mean rows was not compared.
+
+| Corner | Sample | psrr_db, KLU | psrr_db, Sparse | floor_db, KLU | floor_db, Sparse | offset_fs, KLU | offset_fs, Sparse |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 65.347 | 65.345 | 68.71 | 68.69 | 2.1323e-3 | 2.1333e-3 |
+| ss_cold | 1 | 75.13 | 75.90 | 76.53 | 76.42 | 2.2019e-3 | 2.2014e-3 |
+| tt | 2 | 65.440 | 65.451 | 68.66 | 68.67 | 4.8557e-3 | 4.8551e-3 |
+| ss_cold | 2 | 71.81 | 71.94 | 75.36 | 75.44 | 4.8792e-3 | 4.8790e-3 |
+
+Sample 2 is the sign-off command's own run of that sample on KLU, made inside an earlier run of
+the check with the same psrr deck, against a copy on Sparse 1.3 run by hand. At tt the rejection
+moved by 0.01 dB. At ss_cold sample 1 moved by 0.78 dB, where its reading lies 1.4 dB under the
+fit's own floor, that is, the ripple term is only 1.17 times its standard error, and sample 2
+moved by 0.14 dB. The floor moved by at most 0.11 dB and the offset by 1e-6 FS. The psrr deck
+keeps KLU.
+
+| Figure | tt, Sparse | tt, KLU | ss_cold, Sparse | ss_cold, KLU | ff_hot, Sparse | ff_hot, KLU |
+|---|---|---|---|---|---|---|
+| ready_us | 11.7175 | 11.7175 | 11.7175 | 11.7175 | 11.7174 | 11.7174 |
+| cm_error_mv | 6.184 | 8.767 | 5.240 | 5.902 | 7.966 | 7.967 |
+| input_cm_error_mv | 12.692 | 12.693 | 3.798 | 4.002 | 15.620 | 15.615 |
+| pd_ua | 0.019963 | 0.019975 | 0.018576 | 0.018575 | 0.147834 | 0.147839 |
+| pd_reference_ua | 1.676e-6 | 1.659e-6 | 9.479e-7 | 9.481e-7 | 1.8099e-4 | 1.8055e-4 |
+| active_uw | 361.672 | 361.679 | 313.638 | 313.644 | 410.369 | 410.366 |
+| vcm_at_pre_mv | 38.166 | 38.168 | 16.346 | 16.333 | 42.726 | 42.727 |
+| vcm_at_ready_mv | 0.9916 | 0.9895 | 0.8020 | 0.7997 | 1.0748 | 1.0749 |
+| vcm_excursion_mv | 38.334 | 38.335 | 16.346 | 16.333 | 43.246 | 43.246 |
+
+Every wakeup figure but two stayed put. The output common mode at READY moved by 2.6 mV at tt and
+0.66 mV at ss_cold, and the input common mode by 0.2 mV at ss_cold. READY rises 0.6 to 0.7 ns after
+a rising CLK edge, on the integrators' switching step, so the figure carries the scatter of any
+change that moves an event by a fraction of a nanosecond (see the design failures). Because the
+comparison does not show it unmoved, the wakeup deck stays on Sparse 1.3.
+
+### CPU time
+
+User seconds of the ngspice process, each pair run side by side, four of the check's runs at a time
+and six to eight busy cores on the machine in all:
+
+| Deck | Corner | Input or sample | KLU, first run | Sparse, first run | KLU, second run | Sparse, second run | Saving, both runs |
+|---|---|---|---|---|---|---|---|
+| dc | tt | -0.5 | 564 | 780 | 571 | 732 | 25 % |
+| dc | tt | +0.5 | 570 | 734 | 546 | 693 | 22 % |
+| dc | ss_cold | -0.5 | 500 | 673 | 436 | 592 | 26 % |
+| dc | ss_cold | +0.5 | 503 | 644 | 418 | 638 | 28 % |
+| dc | ff_hot | -0.5 | 463 | 626 | 425 | 593 | 27 % |
+| dc | ff_hot | +0.5 | 467 | 603 | 447 | 624 | 26 % |
+| psrr | tt | sample 1 | 350 | 450 | 337 | 459 | 24 % |
+| psrr | ss_cold | sample 1 | 369 | 460 | 345 | 446 | 21 % |
+| wakeup | tt | | 263 | 380 | 253 | 288 | 23 % |
+| wakeup | ss_cold | | 292 | 416 | 260 | 334 | 26 % |
+| wakeup | ff_hot | | 257 | 339 | 232 | 309 | 25 % |
+
+Over both runs KLU took 25.5 % less CPU time on dc, 22.8 % on psrr and 24.6 % on wakeup. A pair
+started together can still see different loads, so a single row scatters by a few percent (wakeup
+at tt saved 31 % in one run and 12 % in the other).
+
+Under that load a run takes about 1.7 times as long as on a quiet machine: the dc run at tt on
++0.5 FS took 330 s on KLU with one other run beside it.
