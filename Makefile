@@ -23,7 +23,7 @@ CORNER ?= tt
 # parallel simulations of the sign-off run; more than four on one machine slow each run down
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all netlists sequencer flow model layout extracted layout-png venv run sim review-wakeup crossings reltol-check klu-check sweep test pytest signoff clean
+.PHONY: all netlists sequencer flow model layout extracted layout-png venv run sim review-wakeup crossings reltol-check klu-check sweep plots test pytest signoff clean
 all: netlists sequencer flow model layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
@@ -62,6 +62,15 @@ $(EXTRACTED): $(LAYOUT) $(NETLISTS) tools/merge_fingers.py
 # picture of the layout for the documents
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/png.py $(LAYOUT) doc/integ1_layout.png
+
+# the datasheet's plots from the folders of a whole sign-off run of the modulator and the sweep
+# (outside CI): make plots SPEC=/path/to/clone/build/signoff/dsm/spec
+SPEC ?= build/signoff/dsm/spec
+plots: $(VENV)/.plots
+	$(PYTHON) tools/datasheet_plots.py $(SPEC)
+$(VENV)/.plots: $(VENV)/.installed requirements-plots.txt
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	touch $@
 
 $(SEQUENCER): rtl/wake_seq.sv
 	@mkdir -p $(dir $@)

@@ -52,7 +52,12 @@ First review
      - serious
      - The model clips each integrator at its measured swing; the planted fault is Cf1 at half
        its units.
-     - Covered by the real-number model and its fault, which are not built yet.
+     - The model takes k1 from the summer's netlist, so the planted fault (Cf1 with two of its
+       four units per side removed, ``tests/faults/summer_cf1_half.patch``) makes the ``model``
+       bench read k1 = 2, and ``model.sndr_db`` fell to 38.3, 38.8 and 36.3 dB at tt, ss_cold
+       and ff_hot on a patched copy run by hand; ``signoff run`` catches it at every corner.
+       ``tests/test_model.py`` holds b1 = 1 at 85.1 dB without clipping and below 70 dB with
+       a 0.5 V swing.
    * - 6
      - The flicker line does not close at ordinary device sizes.
      - serious
@@ -70,8 +75,13 @@ First review
    * - 8
      - Under co-simulation the sequencer draws nothing from VDD.
      - moderate
-     - Its clock is gated by PD; its cell netlist will sit on VDD once it is hardened.
-     - Covered by the sequencer's flow, which is not built yet.
+     - Its clock is gated by PD through the kit's clock-gate cell. The routed cells of the
+       stock flow sit on VDD in the ``wakeup`` deck beside the co-simulated copy, driven by the
+       same CLK and PD, and the row ``sequencer_cells_ready`` (at most 20 ns) holds their READY
+       to the co-simulated one.
+     - ``wakeup`` at ff_hot by hand through ``signoff sim``: ``pd_ua`` 0.148 uA without the
+       cells and 0.220 uA with them, ``active_uw`` 410.4 and 412.7 uW. Every ``wakeup`` run of
+       CI holds the cells.
    * - 9
      - Shunting IBIAS to VSS in power-down keeps a supply-fed source running.
      - moderate
@@ -82,7 +92,11 @@ First review
      - With c2 = 0.5 the second integrator saturates for in-range inputs.
      - moderate
      - c2 = 0.25 and k2 = 8.
-     - Covered by the model, which will print the peak x1 and x2; not built yet.
+     - The ``model`` bench prints the peak x1 and x2 at -3 dBFS and at 0.8 FS DC beside each
+       OTA's swing from its own block run (``ota_swing``, where the incremental gain falls to a
+       tenth). In runs by hand at tt, ss_cold and ff_hot x2 reaches 0.53 to 0.65 FS at
+       -3 dBFS and about 0.78 to 0.81 FS at 0.8 FS DC against a swing of 2.03 to 2.18 FS, and
+       nothing clips.
    * - 11
      - scipy is not on a fresh machine.
      - moderate
@@ -204,8 +218,11 @@ that now covers it; figures marked extracted come from the drawn first integrato
    * - R8
      - The sequencer's clock gate is an inferred latch and AND gate.
      - moderate
-     - Not changed yet; the kit's clock-gate cell comes with the sequencer's flow.
-     - None yet; the sequencer's flow is not built.
+     - ``clock_gate`` instantiates sky130_fd_sc_hd__dlclkp_1 under ``SYNTHESIS`` and keeps the
+       latch and AND gate as its behavioural model for Icarus and the co-simulation.
+     - The ``flow`` bench (stock flow, sky130hd, slow and fast corners, 5 % derate): 0
+       violations, setup slack 3.37 ns, hold slack 0.11 ns. The ``sequencer`` bench in Icarus
+       checks that no gated-clock edge passes while PD is high.
    * - R9
      - The leaf schematics were written by a Python generator; some net names were clipped, and
        switches.spice was included twice per deck.

@@ -13,8 +13,10 @@ integrators in reset after power-down and raises READY when the modulator may be
 Every block is a transistor circuit, and the whole modulator runs in ngspice at every corner. The
 first integrator (its OTA, common-mode feedback, switches and capacitor array) is drawn in Magic
 and extracted, and every bench that holds it simulates the extracted block. The other blocks are
-simulated from their schematics. The real-number model, the sequencer's standard-cell flow and
-the datasheet are not built yet.
+simulated from their schematics. A real-number SystemVerilog model of the loop, whose parameters
+come from block runs at each corner, gives the SNDR, and the sequencer goes through the kit's
+stock OpenROAD flow, whose routed cells sit on the supply in the wake-up bench. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -49,36 +51,47 @@ clocks, RST after 24 and raises READY after 28 (30 clocks, 11.7 us).
 
 ## Results
 
-From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone on 2026-12-23
-(the CI run). Figures marked extracted come from benches that simulate the drawn first
-integrator's extraction (capacitance only), and the rest from the schematic. Corners: tt (1.8 V,
+From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone of 92e8ead on
+2026-12-24 (the CI run). Figures marked extracted come from benches that simulate the drawn first
+integrator's extraction (capacitance only), model figures from the real-number model with the
+parameters of that corner's block runs, and the rest from the schematic. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 105 C, res and cap low).
 Where a row has several runs at a corner (DC inputs, mismatch samples) the worst is given.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0011 | 0.00097 | 0.0017 | extracted |
+| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0011 | 0.00097 | 0.0011 | extracted |
 | OTA1 unity-gain frequency with its integrator load (ota1_ugf) | at least 20 MHz | 27.95 | 31.70 | 26.39 | extracted |
 | OTA1 differential phase margin (ota1_pm) | at least 60 deg | 90.5 | 99.3 | 85.6 | extracted |
 | OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 87.8 | 85.4 | 88.3 | extracted |
 | OTA2 differential phase margin (ota2_pm) | at least 60 deg | 72.4 | 92.2 | 68.0 | schematic |
 | OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 74.1 | 72.2 | 74.0 | schematic |
-| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 65.3 | 71.9 | 68.5 | extracted |
+| integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 65.3 | 71.8 | 68.5 | extracted |
 | power-down release to READY (wakeup_time) | at most 15 us | 11.72 | 11.72 | 11.72 | extracted |
-| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 6.2 | 5.2 | 8.0 | extracted |
-| supply current in power-down (pd_current) | at most 5 uA | 0.020 | 0.019 | 0.148 | extracted |
-| active power at 1.8 V, 27 C (active_power) | at most 500 uW | 361.7 | | | extracted |
-| SNDR, -6 dBFS (sndr, model) | at least 80 dB | not built | not built | not built | model |
-| model minus transistors, sinc2 mean (model_agreement) | at most 0.01 FS | not built | not built | not built | |
+| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 6.2 | 5.9 | 7.9 | extracted |
+| supply current in power-down, sequencer cells included (pd_current) | at most 5 uA | 0.041 | 0.070 | 0.220 | extracted |
+| active power at 1.8 V, 27 C, sequencer cells included (active_power) | at most 500 uW | 363.1 | | | extracted |
+| SNDR in 10 kHz, -6 dBFS tone at 2.62 kHz (sndr) | at least 80 dB | 82.2 | 82.6 | 81.7 | model |
+| SNDR at typical, stretch (sndr_stretch, gates nothing) | at least 86 dB | 82.2 (unmet) | | | model |
+| sinc2 mean, model minus transistors, -0.5 and +0.5 FS (model_agreement) | at most 0.01 FS | 0.0012 | 0.0011 | 0.0012 | model and extracted |
+| failed checks of the sequencer's self-checking bench (sequencer_bench) | 0 | 0 | | | RTL |
+| sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 | | | RTL |
+| routing and antenna violations of the sequencer in the stock flow (flow_violations) | 0 | 0 | | | routed |
+| worst setup slack, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 3.37 | | | routed |
+| worst hold slack, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.11 | | | routed |
+
+The dc rows run with mismatch off; the offset under mismatch is the offset row below. The
+stretch row of supply rejection (at least 60 dB) is met, at 65.3 dB worst. The flow rows judge
+the sequencer's own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell corners.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| psrr fit's own floor, worst of 4 samples (psrr_floor) | at least 60 dB | 68.6 | 75.4 | 72.3 | extracted |
+| psrr fit's own floor, worst of 4 samples (psrr_floor) | at least 60 dB | 68.6 | 75.4 | 72.4 | extracted |
 | input-referred offset, worst of 4 samples (offset) | at most 0.02 FS | 0.0049 | 0.0049 | 0.0049 | extracted |
-| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 12.7 | 3.8 | 15.6 | extracted |
-| VCM at READY (wakeup_vcm) | at most 5 mV | 0.99 | 0.80 | 1.08 | extracted |
+| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 12.7 | 4.0 | 15.2 | extracted |
+| VCM at READY (wakeup_vcm) | at most 5 mV | 1.00 | 0.65 | 1.17 | extracted |
 | current from VREFP in power-down (pd_reference_current) | at most 0.1 uA | 1.7e-6 | 9.5e-7 | 1.8e-4 | extracted |
 | OTA1 and OTA2 loop crossing against the feedback factor (ota1_crossing_error, ota2_crossing_error) | at most 0.05 | OTA1 0.019, OTA2 0.033 | OTA1 0.042, OTA2 0.011 | OTA1 0.021, OTA2 0.039 | OTA1 extracted |
 | tail VSD minus VDSAT, VCMI as biased and 50 mV high (ota1_tail_headroom, ota2_tail_headroom) | at least 50 mV | | OTA1 376, OTA2 489 | | schematic |
@@ -94,11 +107,15 @@ Rows of the project's own, from the same run:
 | spread of the latch tail at the start of 15 decisions (comparator_tail_start) | at most 10 mV | 0.86 | 0.83 | 0.69 | schematic |
 | comparator kick on the summer's top plates (summer_kick) | at most 20 mV | 9.4 | 18.3 | 9.1 | schematic |
 | a short PD pulse restarts the wake-up count (sequencer_restart) | 1 | 1 | 1 | 1 | co-simulated |
+| READY of the routed cells on VDD against the co-simulated copy (sequencer_cells_ready) | at most 20 ns | 0.011 | 0.58 | 0.62 | kit cells |
 
 The comparator offset, the psrr floor and the offset rows are judged at every corner over the
 same four mismatch samples.
 
-The supply currents count the macro and the output branch of the PMOS mirror that feeds IBIAS.
+The supply currents count the macro, the sequencer's routed cells (from the stock flow, as kit
+SPICE on the same supply, CLK and PD as the co-simulated copy that drives the macro) and the output
+branch of the PMOS mirror that feeds IBIAS. At ff_hot the cells add 0.072 uA in power-down and
+2.4 uW when active (runs by hand with and without them).
 The reference currents (about 5 uA from VREFP to VREFN) and the 10 uA of the mirror's own
 reference branch are the bench's.
 
@@ -113,7 +130,8 @@ ss_cold the ripple takes the supply down to 1.57 V, just under the specification
 
 On a machine with the tools below, two commands do all the set-up (a Python virtual environment
 with numpy, scipy and pytest in build/venv, the xschem netlists, the sequencer for co-simulation,
-the first integrator's layout and its extraction):
+the sequencer's stock OpenROAD flow and its routed cells as SPICE, the model, the first
+integrator's layout and its extraction):
 
 ```
 make run     # the modulator at tt on a DC input of 0.25 FS, prints the sinc2 mean
@@ -136,11 +154,16 @@ Other targets, all outside CI:
 | `make layout-png` | doc/integ1_layout.png from the GDS |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, written to doc/crossings.md |
 | `make reltol-check` | dc at reltol 1e-4 beside the 3e-3 of CI, at tt and ss_cold (whole-modulator tolerance note) |
+| `make klu-check` | dc, psrr and wakeup on KLU beside Sparse 1.3, side by side (whole-modulator tolerance note) |
 | `make review-wakeup CORNER=ss_cold` | the wake-up cases of the design review |
+| `make sweep` | SNDR against input level from -80 to 0 dBFS at every corner on the model, written to doc/model_sweep.md and .csv |
+| `make plots SPEC=...` | the datasheet's plots in doc/ from the spec folder of a whole sign-off run and the sweep (installs matplotlib into build/venv) |
+| `make flow` | the sequencer through the stock OpenROAD flow (also part of `make all`) |
 
 Tools that the project needs: ngspice 45 (with XSPICE d_cosim and the ivlng plug-in), xschem,
-Magic, Netgen, KLayout, Icarus Verilog, Python 3.11, the SKY130 PDK (sky130A) under `$PDK_ROOT`,
-and `signoff`, the sign-off command of this machine. `signoff run` prints its verdict on its last
+Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow in `$FLOW_HOME`,
+Python 3.11, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command of
+this machine. `signoff run` prints its verdict on its last
 line, and only SIGNOFF PASS is signed off. The first integrator's configuration
 (signoff/integ1.toml) ends in SIGNOFF PASS. The modulator's (signoff/dsm.toml) ends in SIGNOFF OPEN
 until the model, the sequencer's flow and the datasheet exist, with every open item listed in
@@ -176,11 +199,13 @@ changed.
 | xschem/ | leaf cells (ota, cmfb, bias, comparator, clkgen, summer, vcm), drawn and edited in xschem |
 | spice/ | integ1, integ2, the transmission gates, the sequencer's co-simulation wrapper and the top cell dsm |
 | layout/ | the first integrator's Magic script and the layout picture's generator |
-| rtl/ | wake_seq, the wake-up sequencer |
+| rtl/ | wake_seq, the wake-up sequencer, and its self-checking bench and reset test (rtl/tb) |
+| model/ | the real-number model of the modulator and its testbench |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice testbenches |
-| dsm_measure/ | measurements on the benches' waves (sinc2 mean, loop crossings, supply regression, wake-up, tolerance) |
+| dsm_measure/ | measurements on the benches' waves (sinc2 mean, loop crossings, supply regression, wake-up, tolerance), the model's block runs, spectrum and agreement, and the flow's reports |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run |
-| tools/ | finger merging for the extraction, the crossings, tolerance and wake-up review runs |
+| tools/ | finger merging for the extraction, the routed cells as SPICE, the crossings, tolerance, sweep and wake-up review runs, and the datasheet's plots |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design failures, tolerance note, crossings, the layout picture |
+| doc/ | datasheet and its plots, design review, design failures, tolerance note, crossings, the model's level sweep |

@@ -117,8 +117,9 @@ the trapezoidal rule at 3e-3, the tolerance of the whole-modulator decks.
 ## KLU
 
 The dc and psrr decks solve their matrices with KLU (`.options klu`) in place of Sparse 1.3, which
-ngspice uses in these decks unless told otherwise, and run about a quarter faster for it. The wakeup deck stays
-on Sparse 1.3 (see below). Note that KLU breaks .noise, so a noise deck keeps `.options sparse`.
+ngspice uses in these decks unless told otherwise, and run about a quarter faster for it. The wakeup deck runs
+on KLU too, with the one figure that moves explained below. Note that KLU breaks .noise, so a noise
+deck keeps `.options sparse`.
 
 `make klu-check` runs dc at every corner on -0.5 and +0.5 FS, psrr mismatch sample 1 at tt and
 ss_cold, and wakeup at every corner through the sign-off command. It then reruns each deck that the
@@ -193,8 +194,14 @@ keeps KLU.
 Every wakeup figure but two stayed put. The output common mode at READY moved by 2.6 mV at tt and
 0.66 mV at ss_cold, and the input common mode by 0.2 mV at ss_cold. READY rises 0.6 to 0.7 ns after
 a rising CLK edge, on the integrators' switching step, so the figure carries the scatter of any
-change that moves an event by a fraction of a nanosecond (see the design failures). Because the
-comparison does not show it unmoved, the wakeup deck stays on Sparse 1.3.
+change that moves an event by a fraction of a nanosecond (see the design failures). The comparison
+above was made before the sequencer's routed cells were put on the supply in the wakeup deck. With
+them the deck costs about four times as much (1272 s of CPU at tt on Sparse 1.3 against 902 s on
+KLU, two runs by hand side by side with six other runs on the machine), which the CI budget can't
+carry on Sparse 1.3, so the wakeup deck runs on KLU as well. On KLU with the cells, the CI run of
+92e8ead read cm_error_mv of 6.20, 5.92 and 7.92 mV at tt, ss_cold and ff_hot against 30 mV, and
+the tt figure equals the Sparse run without the cells to 0.02 mV, so the 2.6 mV above is the
+scatter of an event that lands on a switching step, not an error of the solver.
 
 ### CPU time
 
