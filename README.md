@@ -164,10 +164,11 @@ Tools that the project needs: ngspice 45 (with XSPICE d_cosim and the ivlng plug
 Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow in `$FLOW_HOME`,
 Python 3.11, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command of
 this machine. `signoff run` prints its verdict on its last
-line, and only SIGNOFF PASS is signed off. The first integrator's configuration
-(signoff/integ1.toml) ends in SIGNOFF PASS. The modulator's (signoff/dsm.toml) ends in SIGNOFF OPEN
-until the model, the sequencer's flow and the datasheet exist, with every open item listed in
-`signoff/pending`.
+line, and only SIGNOFF PASS is signed off. Both configurations, the first integrator's
+(signoff/integ1.toml) and the modulator's (signoff/dsm.toml), ended in SIGNOFF PASS in the CI
+run, with all four planted faults caught (the clock gate losing PD, a Cs1 unit wired to Ci1 in
+the layout, the summer's Cf1 with half its units, and the sequencer's RST hold one clock short).
+`signoff/pending` still lists the unmet stretch row of SNDR and one finding that is not mended.
 
 ## CPU time
 

@@ -39,11 +39,57 @@ the reference, VREFP - VREFN = 0.5 V differential peak.
 | Reference common mode | | 0.9 | | V |
 | Bias current into IBIAS | | 10 | | uA |
 | Input common mode | | 0.9 | | V |
-| Differential input, stable range | -0.8 | | 0.8 | FS |
+| Differential input, DC | -0.8 | | 0.8 | FS |
 
 ## Electrical characteristics
 
-CHARACTERISTICS
+Figures come from the whole sign-off run that CI made on a clean clone of 92e8ead (the CI run),
+at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Min and max are the extremes over
+the corners (and over four fixed-seed mismatch samples where a row says so), typ is tt. The view
+says where each figure comes from: the real-number model with the parameters of that corner's
+block runs, transistors with the drawn and extracted first integrator, or the schematic.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | View |
+|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS tone at 2.62 kHz, 10 kHz band, 65536 clocks | 81.7 | 82.2 | 82.6 | dB | model |
+| Peak SNDR | 10 kHz band, levels from -80 to 0 dBFS | 82.4 | 82.4 | 83.1 | dB | model, `make sweep` |
+| Input level where the loop overloads | SNDR more than 6 dB under the best below it | | -1 | | dBFS | model, `make sweep` |
+| Sinc2 mean minus DC input | -0.5, 0 and +0.5 FS, mismatch off | | 0.0011 | 0.0011 | FS | extracted |
+| Input-referred offset | 4 mismatch samples | 0.0012 | 0.0049 | 0.0049 | FS | extracted |
+| Model minus transistors, sinc2 mean | -0.5 and +0.5 FS | 0.0007 | 0.0012 | 0.0012 | FS | model and extracted |
+| Supply rejection of integrator 1 | 10 kHz, 50 mV ripple, 4 mismatch samples | 65.3 | 65.3 | 78.2 | dB | extracted |
+| OTA1 unity-gain frequency | with its integrator load | 26.4 | 28.0 | 31.7 | MHz | extracted |
+| OTA1 phase margin, differential and common mode | integration phase | 85.4 | 87.8 | 99.3 | deg | extracted |
+| OTA2 phase margin, differential and common mode | integration phase | 68.0 | 72.4 | 92.2 | deg | schematic |
+| OTA1 DC gain | integration phase | 1906 | 2682 | 3083 | V/V | extracted, model bench |
+| OTA1 slew rate | largest charge transfer | 8.5 | 9.5 | 10.5 | V/us | extracted, model bench |
+| OTA1 differential output swing | gain down to a tenth | 0.78 | 0.88 | 0.92 | V | schematic, model bench |
+| Comparator offset | 4 mismatch samples | 1.0 | 4.6 | 5.8 | mV | schematic |
+| Comparator decision time | 1 mV input | 2.5 | 3.1 | 4.3 | ns | schematic |
+| Active power | 2.56 MHz, sequencer cells included | 314.7 | 363.1 | 412.7 | uW | extracted |
+| Supply current in power-down | sequencer cells included | 0.041 | 0.041 | 0.220 | uA | extracted |
+| Current from VREFP in power-down | | | 1.7e-6 | 1.8e-4 | uA | extracted |
+| Wake-up time, PD release to READY | release just after a CLK edge | 11.72 | 11.72 | 11.72 | us | extracted, sequencer co-simulated |
+| Output common mode at READY, from 0.9 V | | 5.9 | 6.2 | 7.9 | mV | extracted |
+
+The specification holds active power to 500 uW at 1.8 V and 27 C, which the typical column
+shows. The supply currents count the macro, the sequencer's routed cells and the output branch
+of the PMOS mirror that feeds IBIAS on the benches. The VCM string draws about 5 uA from VREFP to
+VREFN while the macro is active.
+
+The offset row comes from the supply-rejection bench, whose fit gives the modulator's
+input-referred offset for each mismatch sample (seeds 1 to 4); the sinc2 mean row runs with
+mismatch off and so shows the systematic error alone.
+
+The plots are drawn by tools/datasheet_plots.py (`make plots`) from the CI run's folders and from
+the model's level sweep (`make sweep`, doc/model_sweep.md).
+
+![SNDR against input level, model](sndr_level.png)
+
+![Output spectrum at -6 dBFS at tt and at ff_hot, the corner of least SNDR, model](spectrum.png)
+
+![Sinc2 mean minus input at the DC inputs, transistors with the extracted first integrator beside the model](dc_error.png)
 
 ## Wake-up and power-down
 
@@ -67,7 +113,12 @@ clock, restarts the whole count. The bitstream is valid from the first rising CL
 READY, and a decimation filter should discard its first output samples, as for any start from
 reset.
 
-WAKEUP
+![Wake-up at tt on transistors, sequencer co-simulated: PD, PRE and READY above, the output
+common mode of both integrators and VCM below, over two power-down cycles](wakeup.png)
+
+During the hold the outputs are shorted and their common mode runs open loop toward the supply,
+as the plot shows, and VCM stands 16 to 43 mV high when PRE is released. Both are back within
+1.2 mV (VCM) and 7.9 mV (outputs) of 0.9 V at READY at every corner.
 
 ## Noise
 
@@ -75,7 +126,18 @@ ngspice has no periodic noise analysis, so the noise figures are estimates from 
 first OTA in its integration-phase network, integrated over the signal band, and the kT/C noise
 of the sampling capacitors. The model draws all of them from a seeded generator.
 
-NOISE
+| Source | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| OTA1 white noise, input-referred | 1.14e-16 | 8.0e-17 | 1.59e-16 | V^2/Hz |
+| OTA1 flicker noise, 200 Hz to 10 kHz | 1.77e-11 | 1.66e-11 | 1.79e-11 | V^2 |
+| Cs1 per side (kT/C) | 3.18 | 3.57 | 2.82 | pF |
+| Cs2 per side (kT/C) | 0.250 | 0.283 | 0.219 | pF |
+
+With these sources and the quantisation noise of the loop, the model reads the SNDR of the table
+above. An ideal loop reads 85.1 dB at -6 dBFS, so the circuit's noise and settling cost about
+3 dB. The model leaves out the comparator's own noise, OTA2's noise beyond the kT/C of Cs2, and
+the dynamic offset of the extracted first integrator. The comparator and OTA2 sit behind the
+first integrator, so the loop shapes their noise, and an offset leaves the SNDR alone.
 
 ## Layout
 
