@@ -69,9 +69,9 @@ First review
      - The cost of one tt ``dc`` run was measured first and the bench lengths set from it. The
        ``psrr`` deck closes its loop on an ideal decision instead of the comparator's latch,
        which needed a tolerance that took more CPU time than the rest of CI.
-     - ``.ci/run`` on a clean clone, four runs at a time: 151 CPU minutes against 200 (it was
-       about 480 with the latch in the ``psrr`` deck); the CPU time of each bench is in the
-       README.
+     - ``.ci/run`` on a clean clone of e42e372, four runs at a time on 8 cores: 163 CPU minutes
+       against 200 with the model, agreement, sequencer and flow in it (it was about 480 with the
+       latch in the ``psrr`` deck); the CPU time of each bench is in the README.
    * - 8
      - Under co-simulation the sequencer draws nothing from VDD.
      - moderate

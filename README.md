@@ -168,30 +168,40 @@ line, and only SIGNOFF PASS is signed off. Both configurations, the first integr
 (signoff/integ1.toml) and the modulator's (signoff/dsm.toml), ended in SIGNOFF PASS in the CI
 run, with all four planted faults caught (the clock gate losing PD, a Cs1 unit wired to Ci1 in
 the layout, the summer's Cf1 with half its units, and the sequencer's RST hold one clock short).
-`signoff/pending` still lists the unmet stretch row of SNDR and one finding that is not mended.
+The CI run of e42e372, whose CPU time is given below, ended in the same two verdicts, and its
+sndr, psrr, offset, wakeup, power and flow rows read the same figures to the printed digit.
+`signoff/pending` still lists the unmet stretch row of SNDR and two findings that are not mended.
 
 ## CPU time
 
 Each ngspice run uses one thread. The table gives the wall-clock seconds of each run in the CI
-run, where the sign-off command ran four simulations at a time (`SIGNOFF_JOBS` defaults to the
-number of cores, at most four) on this 8-thread machine, and so also the CPU seconds, because
-every run had a thread of its own.
+run of e42e372 on a clean clone, where the sign-off command ran four simulations at a time
+(`SIGNOFF_JOBS` defaults to the number of cores, at most four) on an 8-core machine with nothing
+else running, and so also their CPU seconds, because every run had a core of its own. A command
+bench counts everything it runs: agreement holds its block runs, the dc deck and the model, and
+model its block runs and the model.
 
-| Bench | Runs | Clocks a run | Seconds a run |
-|---|---|---|---|
-| dc | 9 (3 inputs at 3 corners) | 296 | 453 to 486 |
-| psrr | 12 (4 samples at 3 corners) | 271 | 295 to 336 |
-| wakeup | 3 | 158 | 219 to 236 |
-| clkgen, summer_kick, sequencer_cosim | 9 | | under 30 |
-| comparator | 15 (3 corners, and 4 samples at each) | | under 10 |
-| ota1_loop, ota2_loop, ota1_noise, ota_headroom, switch | 11 | | under 3 |
+| Bench | Runs | Clocks a run | Seconds a run | Minutes in all |
+|---|---|---|---|---|
+| dc | 9 (3 inputs at 3 corners) | 296 | 300 to 339 | 47.5 |
+| psrr | 12 (4 samples at 3 corners) | 271 | 197 to 256 | 44.0 |
+| wakeup | 3, with the sequencer's routed cells | 158 | 658 to 688 | 33.8 |
+| agreement | 6 (2 inputs at 3 corners) | 296 | 304 to 321 | 31.2 |
+| clkgen | 3 | | 24 to 25 | 1.2 |
+| comparator | 15 (3 corners, and 4 samples at each) | | 4 to 5 | 1.1 |
+| model | 3 | | 18 to 19 | 0.9 |
+| sequencer_cosim | 3 | | 16 to 18 | 0.8 |
+| summer_kick | 3 | | 10 to 12 | 0.6 |
+| ota1_loop, ota2_loop, ota1_noise, ota_headroom, switch | 11 | | under 3 | 0.2 |
+| sequencer, flow (reports of `make flow`) | 2 | | under 1 | 0.0 |
 
-The whole `.ci/run` on a clean clone took 9066 CPU seconds (151 minutes, user time of the run and
-all its children) and 38.5 minutes of wall clock, against the 200 CPU minutes that CI may take.
-Of these, dc takes 71 minutes, psrr 63 and wakeup 11. The earlier psrr deck, with the
-comparator's latch in its loop, took 1311 to 1624 s a run and brought CI to about 480 CPU minutes
-(eight runs at a time); the design failures and the whole-modulator tolerance note tell why it
-changed.
+The whole `.ci/run` took 9639 s of user time and 136 s of system time for the run and all its
+children (163 CPU minutes, against the 200 that CI may take) and 46.4 minutes of wall clock. Next
+to the benches, the build with the sequencer's flow, the unit tests and the four planted faults
+take a few minutes. The routed cells make the wakeup deck about three times as dear as it was
+without them (219 to 236 s a run on Sparse 1.3). The earlier psrr deck, with the comparator's
+latch in its loop, took 1311 to 1624 s a run and brought CI to about 480 CPU minutes (eight runs
+at a time); the design failures and the whole-modulator tolerance note tell why it changed.
 
 ## Sources
 
