@@ -7,13 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from . import cli, dc, model_run, ngspice
-from .model import corner_parameters, environment
+from .model import corner_parameters
 from .sinc2 import LENGTH, sinc2_mean
 from .waves import read_wrdata
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
+    folder = Path(cli.environment("SIGNOFF_DIR"))
     vin_fs = cli.parameter("vin_fs")
     vdd = cli.parameter("vdd")
 
@@ -26,8 +26,8 @@ def main():
     # the transistors: benches/dc.sp as it stands, with the extracted first integrator
     where = folder / "dc"
     where.mkdir(parents=True, exist_ok=True)
-    deck = ngspice.assemble(ngspice.ROOT / "benches" / "dc.sp", environment("SIGNOFF_HEADER"),
-                            environment("SIGNOFF_NETLIST"), where, {"vin_fs": vin_fs})
+    deck = ngspice.assemble(ngspice.ROOT / "benches" / "dc.sp", cli.environment("SIGNOFF_HEADER"),
+                            cli.environment("SIGNOFF_NETLIST"), where, {"vin_fs": vin_fs})
     ngspice.run(deck, where, "run")
     path = where / "dc.txt"
     transistor_bits = dc.bits_after_ready(read_wrdata(path), vdd, str(path))

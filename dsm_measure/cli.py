@@ -24,6 +24,14 @@ def parameter(name, default=None):
     return value
 
 
+def environment(name):
+    """A variable that the sign-off command sets for a command bench, such as SIGNOFF_HEADER."""
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
 def wave_file(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, name)

@@ -9,11 +9,10 @@ from .waves import MeasureError, column, rising_edges, sample
 FIRST_EDGE_AFTER_READY = 5
 
 
-def bits_after_ready(columns, vdd, path="dc.txt"):
-    """DOUT at LENGTH rising CLK edges from the FIRST_EDGE_AFTER_READY-th edge after READY rises."""
+def edges_after_ready(columns, vdd, count, path="dc.txt", purpose=""):
+    """count rising CLK edges from the FIRST_EDGE_AFTER_READY-th edge after READY rises."""
     t = column(columns, "time", path)
     clk = column(columns, "v(clk)", path)
-    dout = column(columns, "v(dout)", path)
     ready = column(columns, "v(ready)", path)
     threshold = vdd / 2
 
@@ -24,11 +23,17 @@ def bits_after_ready(columns, vdd, path="dc.txt"):
     edges = rising_edges(t, clk, threshold)
     edges = edges[edges > ready_rises[0]]
     first = FIRST_EDGE_AFTER_READY - 1
-    if edges.size < first + LENGTH:
+    if edges.size < first + count:
         raise MeasureError(
-            f"{path}: {edges.size} rising CLK edges after READY, {first + LENGTH} needed")
-    edges = edges[first:first + LENGTH]
-    return (sample(t, dout, edges) > threshold).astype(int)
+            f"{path}: {edges.size} rising CLK edges after READY, {first + count} needed{purpose}")
+    return edges[first:first + count]
+
+
+def bits_after_ready(columns, vdd, path="dc.txt"):
+    """DOUT at the LENGTH clock edges of the sinc2 window."""
+    edges = edges_after_ready(columns, vdd, LENGTH, path)
+    t = column(columns, "time", path)
+    return (sample(t, column(columns, "v(dout)", path), edges) > vdd / 2).astype(int)
 
 
 def measure(columns, vdd, vin_fs, path="dc.txt"):

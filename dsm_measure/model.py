@@ -1,12 +1,10 @@
 """SNDR of the real-number model with the parameters of this corner's block runs, and the
 integrator peaks against the measured swing (python3 -m dsm_measure.model)."""
 
-import os
 import sys
 from pathlib import Path
 
 from . import blocks, cli, model_run, spectrum
-from .waves import MeasureError
 
 POINTS = 65536
 TONE_BIN = 67          # 2.62 kHz, prime, so every sample of the record is a different phase
@@ -15,16 +13,9 @@ CLOCK_HZ = 1e9 / blocks.CLOCK_NS
 PEAK_CLOCKS = 16384
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def corner_parameters(folder):
     """Block runs through the sign-off command's header and cell netlist, written as the model's file."""
-    values = blocks.parameters(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+    values = blocks.parameters(cli.environment("SIGNOFF_HEADER"), cli.environment("SIGNOFF_NETLIST"),
                                folder / "blocks", cli.parameter("temp"))
     path = folder / "params.txt"
     blocks.write(path, values)
@@ -47,7 +38,7 @@ def write_spectrum(path, bits):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
+    folder = Path(cli.environment("SIGNOFF_DIR"))
     values, parameters = corner_parameters(folder)
     for name, value in values.items():
         cli.report(name, value)

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import psrr, wakeup
-from .dc import FIRST_EDGE_AFTER_READY
+from .dc import edges_after_ready
 from .sinc2 import LENGTH, sinc2_mean
 from .waves import MeasureError, column, falling_edges, read_wrdata, rising_edges, sample
 
@@ -25,16 +25,8 @@ MEASURES = {"psrr": psrr.measure, "wakeup": wakeup.measure}
 
 def bitstream(columns, vdd, path):
     """Bits and x1 at the clocks after READY, over the dc bench's window."""
+    edges = edges_after_ready(columns, vdd, LENGTH + 1, path)
     t = column(columns, "time", path)
-    clk = column(columns, "v(clk)", path)
-    ready = rising_edges(t, column(columns, "v(ready)", path), vdd / 2)
-    if ready.size == 0:
-        raise MeasureError(f"{path}: READY never rises")
-    edges = rising_edges(t, clk, vdd / 2)
-    edges = edges[edges > ready[0]][FIRST_EDGE_AFTER_READY - 1:]
-    if edges.size < LENGTH + 1:
-        raise MeasureError(f"{path}: {edges.size} rising CLK edges after READY, {LENGTH + 1} needed")
-    edges = edges[:LENGTH + 1]
     bits = (sample(t, column(columns, "v(dout)", path), edges) > vdd / 2).astype(int)
     x1 = sample(t, column(columns, "x1", path), edges) / FULL_SCALE
     return bits, x1
@@ -42,15 +34,8 @@ def bitstream(columns, vdd, path):
 
 def window_spread(columns, vdd, path):
     """Spread of the sinc2 mean over the bench's window and the windows up to LATER_WINDOWS clocks later."""
+    edges = edges_after_ready(columns, vdd, LENGTH + LATER_WINDOWS, path, " for the later windows")
     t = column(columns, "time", path)
-    ready = rising_edges(t, column(columns, "v(ready)", path), vdd / 2)
-    if ready.size == 0:
-        raise MeasureError(f"{path}: READY never rises")
-    edges = rising_edges(t, column(columns, "v(clk)", path), vdd / 2)
-    edges = edges[edges > ready[0]][FIRST_EDGE_AFTER_READY - 1:]
-    if edges.size < LENGTH + LATER_WINDOWS:
-        raise MeasureError(f"{path}: {edges.size} rising CLK edges after READY, "
-                           f"{LENGTH + LATER_WINDOWS} needed for the later windows")
     bits = (sample(t, column(columns, "v(dout)", path), edges) > vdd / 2).astype(int)
     means = [sinc2_mean(bits[start:start + LENGTH]) for start in range(LATER_WINDOWS + 1)]
     return max(means) - min(means)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dsm_measure import tolerance
+from dsm_measure.dc import FIRST_EDGE_AFTER_READY
 from dsm_measure.waves import MeasureError, write_wrdata
 
 PERIOD = 390.625e-9
@@ -107,7 +108,7 @@ def test_compare_dc_reads_the_offset_shift(tmp_path):
 def test_compare_dc_counts_differing_bits(tmp_path):
     folder = dc_folder(tmp_path)
     bits, x1 = loop_bits(0.5)
-    start = READY_EDGE + 1 + tolerance.FIRST_EDGE_AFTER_READY - 1
+    start = READY_EDGE + 1 + FIRST_EDGE_AFTER_READY - 1
     bits[start + 40:start + 43] ^= 1
     write_wrdata(folder / "tt" / "0.5" / "sparse" / "dc.txt", dc_waves(bits, x1))
     figures = tolerance.compare_dc(str(folder), "tt", VDD, ("klu", "sparse"))
@@ -120,7 +121,7 @@ def test_compare_dc_counts_differing_bits(tmp_path):
 def test_window_spread_and_dout_timing():
     bits, x1 = loop_bits(0.5)
     waves = dc_waves(bits, x1)
-    start = READY_EDGE + 1 + tolerance.FIRST_EDGE_AFTER_READY - 1
+    start = READY_EDGE + 1 + FIRST_EDGE_AFTER_READY - 1
     means = [tolerance.sinc2_mean(bits[start + shift:start + shift + tolerance.LENGTH])
              for shift in range(tolerance.LATER_WINDOWS + 1)]
     assert tolerance.window_spread(waves, VDD, "dc.txt") == pytest.approx(max(means) - min(means), abs=1e-12)
