@@ -27,13 +27,13 @@ cload_dout dout 0 10f
 cload_ready ready 0 10f
 
 .tran 10n {tstop}
-.save v(clk) v(dout) v(ready) v(xdut.x1p) v(xdut.x1n)
+.save v(clk) v(dout) v(ready) v(xdut.xloop.x1p) v(xdut.xloop.x1n)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x1 = v(xdut.xloop.x1p) - v(xdut.xloop.x1n)
 wrdata dc.txt v(clk) v(dout) v(ready) x1
 .endc

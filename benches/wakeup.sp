@@ -44,23 +44,23 @@ cload_dout dout 0 10f
 cload_ready ready 0 10f
 
 .tran 10n {tstop}
-.save v(clk) v(pd) v(ready) v(seq_ready) v(xdut.pre) i(vsupply) i(vrefp_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
-.save v(xdut.xint1.gp) v(xdut.xint1.gn) v(xdut.xint2.gp) v(xdut.xint2.gn) v(xdut.vcmi)
+.save v(clk) v(pd) v(ready) v(seq_ready) v(xdut.xloop.pre) i(vsupply) i(vrefp_src) v(xdut.xloop.x1p) v(xdut.xloop.x1n) v(xdut.xloop.x2p) v(xdut.xloop.x2n) v(xdut.xloop.vcm)
+.save v(xdut.xloop.xint1.gp) v(xdut.xloop.xint1.gn) v(xdut.xloop.xint2.gp) v(xdut.xloop.xint2.gn) v(xdut.xloop.vcmi)
 
 .control
 run
 let isupply = -i(vsupply)
 let ireference = -i(vrefp_src)
-let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
-let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
-let vcm = v(xdut.vcm)
-let in1 = (v(xdut.xint1.gp) + v(xdut.xint1.gn))/2
-let in2 = (v(xdut.xint2.gp) + v(xdut.xint2.gn))/2
-let vcmi = v(xdut.vcmi)
+let cm1 = (v(xdut.xloop.x1p) + v(xdut.xloop.x1n))/2
+let cm2 = (v(xdut.xloop.x2p) + v(xdut.xloop.x2n))/2
+let vcm = v(xdut.xloop.vcm)
+let in1 = (v(xdut.xloop.xint1.gp) + v(xdut.xloop.xint1.gn))/2
+let in2 = (v(xdut.xloop.xint2.gp) + v(xdut.xloop.xint2.gn))/2
+let vcmi = v(xdut.xloop.vcmi)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let pre = v(xdut.pre)
+let pre = v(xdut.xloop.pre)
 let cells_ready = v(seq_ready)
 wrdata wakeup.txt v(clk) v(pd) v(ready) pre cells_ready isupply ireference cm1 cm2 vcm in1 in2 vcmi
 .endc

@@ -78,6 +78,8 @@ def measure(columns, vdd, path="wakeup.txt"):
                                f"{release * 1e6:.3f} us and READY")
         pre_releases.append(inside[0])
     vcm_at_pre = np.max(np.abs(sample(t, vcm, pre_releases) - VCM))
+    after_pre = np.array(pre_releases) + period
+    cm_after_pre = max(np.max(np.abs(sample(t, node, after_pre) - VCM)) for node in cm)
     vcm_at_ready = np.max(np.abs(sample(t, vcm, readies) - VCM))
     vcm_excursion = 0.0
     for pre_release, ready_time in zip(pre_releases, readies):
@@ -116,6 +118,7 @@ def measure(columns, vdd, path="wakeup.txt"):
         "vcm_at_pre_mv": vcm_at_pre * 1e3,
         "vcm_at_ready_mv": vcm_at_ready * 1e3,
         "vcm_excursion_mv": vcm_excursion * 1e3,
+        "cm_after_pre_mv": cm_after_pre * 1e3,
         "cells_ready_error_ns": max(cells_errors) * 1e9,
     }
     if active_clocks < ACTIVE_CLOCKS:

@@ -1,6 +1,13 @@
 * dsm: second-order single-bit delta-sigma modulator, top level
 
 .subckt dsm VDD VSS INP INN VREFP VREFN IBIAS CLK PD DOUT READY
+xloop VDD VSS INP INN VREFP VREFN IBIAS CLK PD D READY SUMP SUMN CMPCLK dsm_loop
+xcmp VDD VSS SUMP SUMN CMPCLK D DB comparator
+xout D VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_2
+.ends dsm
+
+* modulator up to the summing node, with the decision D coming back in
+.subckt dsm_loop VDD VSS INP INN VREFP VREFN IBIAS CLK PD D READY SUMP SUMN CMPCLK
 
 * wake-up sequencer (co-simulated logic, kit buffers on its outputs)
 xseq VDD VSS CLK PD RST RSTB PRE PREB READY sequencer
@@ -8,7 +15,10 @@ xseq VDD VSS CLK PD RST RSTB PRE PREB READY sequencer
 * bias, common mode and clocks
 xbias VDD VSS IBIAS PD VBP1 VBPC1 VBNC1 VREF1 VBP2 VBPC2 VBNC2 VREF2 VCMI bias
 xvcm VDD VSS PD VREFP VREFN VCM vcm
-xclk VDD VSS CLK PD D PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB CMPCLK DP DPB DN DNB clkgen
+* The phases stop through the precharge as well as power-down. While PRE holds, the amplifier
+* outputs run open loop near the supply, and a switching C1 would carry their charge into VCM,
+* against which C2 is being precharged.
+xclk VDD VSS CLK PRE D PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB CMPCLK DP DPB DN DNB clkgen
 
 * loop filter
 xint1 VDD VSS INP INN VREFP VREFN VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
@@ -16,10 +26,8 @@ xint1 VDD VSS INP INN VREFP VREFN VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2
 xint2 VDD VSS X1P X1N VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
 + RST RSTB PRE PREB VBP2 VBPC2 VBNC2 VREF2 X2P X2N integ2
 
-* feedforward sum and quantiser
+* feedforward sum
 xsum VDD VSS INP INN X1P X1N X2P X2N VCM PH1D PH1DB PH2 PH2B SUMP SUMN summer
-xcmp VDD VSS SUMP SUMN CMPCLK D DB comparator
-xout D VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_2
 
 * estimated wiring between blocks
 cw_x1p X1P VSS 20f
@@ -47,4 +55,4 @@ cw_rst RST VSS 30f
 cw_rstb RSTB VSS 30f
 cw_pre PRE VSS 30f
 cw_preb PREB VSS 30f
-.ends dsm
+.ends dsm_loop

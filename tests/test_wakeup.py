@@ -26,7 +26,8 @@ def step(level_times, t):
 
 def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -12e-3)),
                  vcm_bumps=(-20e-3, 35e-3), active_clocks=64, inputs_at_ready=((4e-3, -2e-3), (-9e-3, 6e-3)),
-                 vcm_at_pre=(1e-3, -2e-3), cells_lag=(2e-9, -3e-9)):
+                 vcm_at_pre=(1e-3, -2e-3), cells_lag=(2e-9, -3e-9),
+                 cm_after_pre=((4e-3, -6e-3), (2e-3, 1e-3))):
     """Two power-down cycles as the wakeup bench writes them."""
     release1 = 2.0e-6
     ready1 = release1 + delays[0]
@@ -74,6 +75,9 @@ def wakeup_waves(delays=(11.2e-6, 11.9e-6), cm_at_ready=((5e-3, 1e-3), (-3e-3, -
 
     for index, name in enumerate(("cm1", "cm2")):
         points = [(0, 0.6)]
+        for pre, cm in zip(pre_times, cm_after_pre):
+            points += [(pre + PERIOD - 50e-9, 0.9 + cm[index]), (pre + PERIOD + 50e-9, 0.9 + cm[index]),
+                       (pre + PERIOD + 100e-9, 0.6)]
         for ready, cm in zip((ready1, ready2), cm_at_ready):
             points += [(ready - 300e-9, 0.6), (ready - 100e-9, 0.9 + cm[index]),
                        (ready + 100e-9, 0.9 + cm[index]), (ready + 300e-9, 0.95)]
@@ -130,6 +134,12 @@ def test_vcm_excursion_only_from_pre_release_to_ready(bumps):
 def test_vcm_at_pre_release_is_the_worse_cycle(errors):
     figures = wakeup.measure(wakeup_waves(vcm_at_pre=errors), VDD)
     assert figures["vcm_at_pre_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [((4e-3, -6e-3), (2e-3, 1e-3)), ((1e-3, 2e-3), (-6e-3, 3e-3))])
+def test_cm_after_pre_is_the_worst_node_and_cycle_one_clock_after_the_release(errors):
+    figures = wakeup.measure(wakeup_waves(cm_after_pre=errors), VDD)
+    assert figures["cm_after_pre_mv"] == pytest.approx(6.0, abs=1e-6)
 
 
 def test_vcm_at_ready_is_the_worse_cycle():
