@@ -105,37 +105,65 @@ proc place {cell x y flip} {
     if {$flip} {getcell integ1_$cell v child 0 0} else {getcell integ1_$cell child 0 0}
 }
 
-# Wiring between blocks: every net has a vertical metal 3 trunk in the spine between the
-# transistor blocks on the left and the capacitor array on the right.
-# Quiet nets (supplies, biases, references, clocks) sit between the signal trunks.
-# The common-mode feedback's own nets sit between the VSS and VDD trunks, which shield them
-# from the nets that switch every clock, because a few fF of such coupling moves the output
-# common mode by tens of mV.
-# Both bottom-plate trunks have only static neighbours (RST, RSTB, PRE). Next to PH1, bsn took
-# 17 fF from it, and the part of that kick left on Cs1 when S1 opens follows the supply.
-set nets {VSS C2P C1PA C1PB cmc C1NB C1NA C2N VDD gp VBP gn VBPC OUTP VBNC OUTN VREF FOLDN
-    VCMI FOLDP VCM TAIL INP TOPN INN TOPP VREFP tsp VREFN tsn RST bsp RSTB bsn PRE PREB
-    PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB}
+# Mirror halves: the P half holds Cs1P and Ci1P (tsp, bsp, gn, OUTP) and the N half their mirrors.
+# VREFP and VREFN swap with the halves, because the DAC puts VREFP on bsp and VREFN on bsn for
+# the same D.
+set halves {OUTP OUTN gn gp tsp tsn bsp bsn INP INN VREFP VREFN FOLDP FOLDN TOPP TOPN
+    C2P C2N C1PA C1NA C1PB C1NB}
+foreach {p n} $halves {set mirror($p) $n; set mirror($n) $p}
+# P-half nets of a channel in track order, outermost first
+set priority {VREFP INP bsp tsp gn OUTP FOLDP TOPP C2P C1PA C1PB}
 set quiet {VSS VDD VBP VBPC VBNC VREF VCMI VCM INP INN VREFP VREFN
     PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB RST RSTB PRE PREB}
+
+# Wiring between blocks: every net has a vertical metal 3 trunk in the spine between the
+# transistor blocks on the left and the capacitor array on the right.
+# Supplies, biases and clocks come first. Each mirror pair follows as VSS, P half, shared net,
+# N half, VSS, so that both halves have the same two neighbours over the same length. The
+# shared net between them is one that the pair meets anyway, or another VSS shield.
+# The common-mode feedback's nets keep VSS shields on both sides, because a few fF from a
+# clock moves the output common mode by tens of mV.
+set spine {
+    VSS VDD VBP VBNC VREFP VREFN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB DP DPB DN DNB
+    RST RSTB PRE PREB
+    VSS FOLDP TAIL FOLDN VSS TOPP VBPC TOPN VSS INP VSS INN
+    VSS C2P cmc C2N VSS C1PA VCM C1NA VSS C1PB VREF C1NB
+    VSS OUTP VSS OUTN VSS gn VSS gp VSS tsp VCMI tsn VSS bsp VSS bsn VSS
+}
 # The spine starts clear of the widest block, the sinks (82 um).
 set spine_x 88.0
 
-# trunks 0.7 um apart, edge to edge
+# Trunks 0.7 um apart, edge to edge. The first VSS and VDD trunks are wide and take the buses;
+# the other VSS trunks are shields, tied together by a strap under the spine.
+set trunks {}
+set x $spine_x
+set last 0
+foreach net $spine {
+    set w [expr {($net eq "VSS" || $net eq "VDD") && ![info exists trunk($net)] ? 1.4 : 0.5}]
+    set x [expr {$x + $last/2.0 + 0.7 + $w/2.0}]
+    if {![info exists trunk($net)]} {set trunk($net) $x}
+    lappend trunks [list $net $x $w]
+    set last $w
+}
+
 proc trunk_x {net} {
-    global nets spine_x
-    if {[lsearch -exact $nets $net] < 0} {error "no trunk for $net"}
-    set x $spine_x
-    set last 0
-    foreach other $nets {
-        set w [trunk_width $other]
-        set x [expr {$x + $last/2.0 + 0.7 + $w/2.0}]
-        if {$other eq $net} {return $x}
-        set last $w
-    }
+    global trunk
+    if {![info exists trunk($net)]} {error "no trunk for $net"}
+    return $trunk($net)
 }
 
 proc trunk_width {net} {expr {$net eq "VDD" || $net eq "VSS" ? 1.4 : 0.5}}
+
+# x of every VSS trunk between x1 and x2
+proc vss_trunks {x1 x2} {
+    global trunks
+    set found {}
+    foreach entry $trunks {
+        lassign $entry net x
+        if {$net eq "VSS" && $x >= $x1 && $x <= $x2} {lappend found $x}
+    }
+    return $found
+}
 
 proc reach {net y} {
     global span
@@ -152,59 +180,46 @@ proc bus {net y x} {
     reach $net $y
 }
 
-# A channel of metal 2 buses, one for each net, starting at y and growing upward;
-# stubs on metal 3 run from the device straps to the buses.
-proc channel {y stubs} {
-    global quiet
-    set order [uniq [lmap stub $stubs {lindex $stub 0}]]
-    set k 0
-    set last quiet
-    foreach net [arrange $order] {
-        set kind [expr {[lsearch -exact $quiet $net] >= 0 ? "quiet" : "signal"}]
-        if {$kind eq "signal" && $last eq "signal"} {incr k}
-        set at($net) [expr {$y + 0.6 + $k*0.8}]
-        set left($net) 1e9
-        set last $kind
-        incr k
-    }
-    foreach stub $stubs {
-        lassign $stub net x from
-        set to $at($net)
-        vwire m3 $x $from $to 0.3
-        via2 $x $from
-        via2 $x $to
-        set left($net) [expr {min($left($net), $x)}]
-    }
-    foreach net $order {bus $net $at($net) $left($net)}
+# a metal 2 VSS guard from x1 to x2, tied to every VSS trunk under it
+proc guard {y x1 x2} {
+    hwire m2 $y $x1 $x2 0.4
+    foreach x [vss_trunks $x1 $x2] {via2 $x $y}
 }
 
-# Quiet nets go between signal nets, and two signals side by side get an empty track between them.
-proc arrange {order} {
-    global quiet
+# Track order of a channel; an empty entry is a free track.
+# With mirror pairs present: other nets, then VSS, the P half, a shared centre, the N half in
+# mirrored order and VSS again, so that each half of a pair has like neighbours.
+# Without them, quiet nets go between signal nets and two signals get a free track between them.
+proc order {nets} {
+    global quiet mirror priority
+    set first {}
+    foreach net $priority {
+        if {[lsearch -exact $nets $net] >= 0 && [lsearch -exact $nets $mirror($net)] >= 0} {lappend first $net}
+    }
+    if {[llength $first]} {
+        set second [lreverse [lmap net $first {set mirror($net)}]]
+        set centre VSS
+        set rest {}
+        foreach net $nets {
+            if {[lsearch -exact [concat $first $second VSS] $net] >= 0} continue
+            if {$centre eq "VSS" && [lsearch -exact $quiet $net] < 0} {set centre $net} else {lappend rest $net}
+        }
+        return [concat $rest VSS $first [list $centre] $second VSS]
+    }
     set signals {}
     set calm {}
-    foreach net $order {
+    foreach net $nets {
         if {[lsearch -exact $quiet $net] >= 0} {lappend calm $net} else {lappend signals $net}
     }
     set out {}
+    set last quiet
     foreach net $signals {
+        if {$last eq "signal"} {lappend out {}}
         lappend out $net
-        if {[llength $calm]} {set calm [lassign $calm next]; lappend out $next}
+        set last signal
+        if {[llength $calm]} {set calm [lassign $calm next]; lappend out $next; set last quiet}
     }
     return [concat $out $calm]
-}
-
-proc tracks {order} {
-    global quiet
-    set n 0
-    set last quiet
-    foreach net [arrange $order] {
-        set kind [expr {[lsearch -exact $quiet $net] >= 0 ? "quiet" : "signal"}]
-        if {$kind eq "signal" && $last eq "signal"} {incr n}
-        set last $kind
-        incr n
-    }
-    return $n
 }
 
 proc chanheight {n} {expr {0.6 + $n*0.8 + 0.2}}
@@ -213,6 +228,51 @@ proc uniq {items} {
     set out {}
     foreach i $items {if {[lsearch -exact $out $i] < 0} {lappend out $i}}
     return $out
+}
+
+# A channel of metal 2 buses, one for each net, starting at y and growing upward;
+# stubs on metal 3 run from the device straps to the buses. Both halves of a pair start at the
+# same x, and every VSS track runs as a guard as far as the channel's last trunk.
+proc channel {y stubs} {
+    global mirror
+    set nets [uniq [lmap stub $stubs {lindex $stub 0}]]
+    set tracks [order $nets]
+    set k 0
+    set guards {}
+    foreach net $tracks {
+        set ty [expr {$y + 0.6 + $k*0.8}]
+        incr k
+        if {$net eq ""} continue
+        if {$net eq "VSS"} {
+            lappend guards $ty
+            if {[info exists at(VSS)]} continue
+        }
+        set at($net) $ty
+    }
+    set xmin 1e9
+    set xmax 0
+    foreach stub $stubs {
+        lassign $stub net x from
+        set to $at($net)
+        vwire m3 $x $from $to 0.3
+        via2 $x $from
+        via2 $x $to
+        if {![info exists left($net)] || $x < $left($net)} {set left($net) $x}
+        set xmin [expr {min($xmin, $x)}]
+    }
+    foreach net [array names at] {set xmax [expr {max($xmax, [trunk_x $net])}]}
+    foreach net [array names at] {
+        if {$net eq "VSS"} continue
+        set start [expr {[info exists left($net)] ? $left($net) : $xmin}]
+        if {[info exists mirror($net)] && [info exists left($mirror($net))]} {
+            set start [expr {min($start, $left($mirror($net)))}]
+        }
+        bus $net $at($net) $start
+    }
+    if {[llength $guards]} {
+        foreach ty $guards {guard $ty [expr {$xmin - 0.3}] [expr {$xmax + 0.3}]}
+        reach VSS [lindex $guards 0]
+    }
 }
 
 # A row of units from x0, its bottom at the cursor y; items are {cell gate source drain}.
@@ -231,8 +291,8 @@ proc row {x0 flip items tap} {
         lappend gnets $g
         lappend sdnets $s $d
     }
-    set gh [chanheight [tracks [uniq $gnets]]]
-    set sdh [chanheight [tracks [uniq $sdnets]]]
+    set gh [chanheight [llength [order [uniq $gnets]]]]
+    set sdh [chanheight [llength [order [uniq $sdnets]]]]
     set y0 $cursor
     if {$flip} {
         set yc [expr {$y0 + $gh + 1.4 + $top}]
@@ -316,27 +376,26 @@ load integ1
 set cursor 0
 set left_x 2.0
 
-# switches of the integrator, one column each: name A B EN ENB size.
-# The output reset sits between xs2tp and xs2tn, so that the buses run gn, OUTP, OUTN, gp
-# and neither output's bus lies beside the other side's gate.
+# Switches of the integrator, one column each: name A B EN ENB size.
+# The P-half switches mirror the N-half ones about the output reset.
 set switches {
-    xs1tp tsp VCMI PH1 PH1B l   xs1tn tsn VCMI PH1 PH1B l
-    xs1bp bsp INP PH1D PH1DB l  xs1bn bsn INN PH1D PH1DB l
-    xs2tp tsp gn PH2 PH2B l     xrsto OUTP OUTN RST RSTB m  xs2tn tsn gp PH2 PH2B l
-    xdpp bsp VREFP DP DPB l     xdpn bsn VREFN DP DPB l
-    xdnp bsp VREFN DN DNB l     xdnn bsn VREFP DN DNB l
-    xrstp gp VCMI RST RSTB m    xrstn gn VCMI RST RSTB m
+    xdpp bsp VREFP DP DPB l     xdnp bsp VREFN DN DNB l
+    xs1bp bsp INP PH1D PH1DB l  xs1tp tsp VCMI PH1 PH1B l
+    xs2tp tsp gn PH2 PH2B l     xrstn gn VCMI RST RSTB m
+    xrsto OUTP OUTN RST RSTB m
+    xrstp gp VCMI RST RSTB m    xs2tn tsn gp PH2 PH2B l
+    xs1tn tsn VCMI PH1 PH1B l   xs1bn bsn INN PH1D PH1DB l
+    xdnn bsn VREFP DN DNB l     xdpn bsn VREFN DP DPB l
 }
-# Switches of the common-mode feedback: P side, cmc, N side. The buses follow the same order,
-# so that each output's bus lies away from the other side's capacitor nets.
+# Switches of the common-mode feedback: P side, cmc, N side in mirrored order
 set cmfb_switches {
     op OUTP C2P PREB PRE m      pp C2P VCM PRE PREB x
     ap1 OUTP C1PA PH1 PH1B x    ap2 VCM C1PA PH2 PH2B x
     bp2 VREF C1PB PH2 PH2B x    bp1 cmc C1PB PH1 PH1B x
     pr cmc VREF PRE PREB r
     bn1 cmc C1NB PH1 PH1B x     bn2 VREF C1NB PH2 PH2B x
-    an2 VCM C1NA PH2 PH2B x     pn C2N VCM PRE PREB x
-    an1 OUTN C1NA PH1 PH1B x    on OUTN C2N PREB PRE m
+    an2 VCM C1NA PH2 PH2B x     an1 OUTN C1NA PH1 PH1B x
+    pn C2N VCM PRE PREB x       on OUTN C2N PREB PRE m
 }
 
 # A bank of transmission gates: the NMOS row (flipped) under the PMOS row, each row in its ring
@@ -399,7 +458,8 @@ set left_top $cursor
 
 # Capacitor array: Cs1 (A, B) and Ci1 (C, D) of both sides in a 6 x 6 common-centroid core,
 # point-symmetric about its centre, in a ring of dummies with both plates on VSS.
-# The CMFB capacitors form a row of their own below it.
+# The CMFB capacitors have a row of their own inside the ring, mirrored about its centre and
+# parted from the core by a row of dummies.
 array set plates {A {tsp bsp} B {tsn bsn} C {gn OUTP} D {gp OUTN} V {VSS VSS}}
 set core {
     {C D A B D C}
@@ -409,27 +469,29 @@ set core {
     {D C A B C D}
     {C D B A D C}
 }
-set xa [expr {[trunk_x [lindex $nets end]] + 3.0}]
+set xa [expr {[lindex $trunks end 1] + 3.0}]
 set pitch_x 19.5
-set pitch_y 27.4
+set pitch_y 28.4
 
-# a row of units at height y, items {cell top bottom}; tracks in the channel below it.
-# The P-side nets and the N-side nets are kept apart by the VSS track.
-proc caprow {y items} {
+# A row of units at height y, items {cell top bottom}; tracks 0.9 um apart in the channel
+# below it, in the mirrored order of a bus channel with VSS at both ends. The row pitch leaves
+# 1.34 um from the deepest track to the plates of the row below (capm.11).
+# Stubs to the deeper half of the channel cross the other half's tracks. Alternate rows
+# therefore swap the halves (flip), so that each half crosses the other equally often.
+proc caprow {y items flip} {
     global geo xa pitch_x
-    set order {}
     set present [uniq [concat {*}[lmap item $items {lrange $item 1 2}]]]
-    foreach net {OUTP gn tsp bsp VSS bsn tsn gp OUTN} {
-        if {[lsearch -exact $present $net] >= 0} {lappend order $net}
-    }
-    foreach net $present {if {[lsearch -exact $order $net] < 0} {lappend order $net}}
+    set tracks [order $present]
+    if {$flip} {set tracks [lreverse $tracks]}
+    set x [expr {$xa + 9.5}]
+    set xend $x
     set k 0
-    foreach net $order {
-        set track($net) [expr {$y + $geo(mim,m3_bot) - 1.5 - $k*1.0}]
-        set end($net) $xa
+    foreach net $tracks {
+        set ty [expr {$y + $geo(mim,m3_bot) - 1.5 - $k*0.9}]
+        if {![info exists track($net)]} {set track($net) $ty}
+        lappend lines [list $net $ty]
         incr k
     }
-    set x [expr {$xa + 9.5}]
     foreach item $items {
         lassign $item cell top bottom
         place $cell $x $y 0
@@ -437,56 +499,96 @@ proc caprow {y items} {
             set sx [expr {$x + $sx}]
             vwire m4 $sx [expr {$y + $sy}] [expr {$track($net) - 0.25}] 0.5
             via3 $sx $track($net)
-            set end($net) [expr {max($end($net), $sx)}]
+            set xend [expr {max($xend, $sx)}]
         }
         set x [expr {$x + $pitch_x}]
     }
-    foreach net $order {
-        set ty $track($net)
-        set tx [trunk_x $net]
-        hwire m3 $ty [expr {$xa - 0.3}] [expr {$end($net) + 0.3}] 0.5
+
+    # every track spans the row; VSS reaches the leftmost trunk of the row's nets on metal 4
+    set xl [lindex [vss_trunks 0 $xa] end]
+    foreach net $present {if {$net ne "VSS"} {set xl [expr {min($xl, [trunk_x $net])}]}}
+    foreach line $lines {
+        lassign $line net ty
+        hwire m3 $ty [expr {$xa - 0.3}] [expr {$xend + 0.3}] 0.5
         via3 $xa $ty
+        if {$net eq "VSS"} {
+            hwire m4 $ty [expr {$xl - 0.25}] [expr {$xa + 0.25}] 0.5
+            foreach tx [vss_trunks $xl $xa] {via3 $tx $ty}
+            continue
+        }
+        set tx [trunk_x $net]
         hwire m4 $ty [expr {$tx - 0.25}] [expr {$xa + 0.25}] 0.5
         via3 $tx $ty
         reach $net $ty
     }
 }
 
-set y 18.0
-caprow $y {{mim cmc C2P} {mim cmc C2N} {mimc1 C1PB C1PA} {mimc1 C1NB C1NA}}
 set dummy {mim VSS VSS}
+set ring [lrepeat 8 $dummy]
+set y 18.0
+caprow $y $ring 0
 set y [expr {$y + $pitch_y}]
-caprow $y [lrepeat 8 $dummy]
+caprow $y [list $dummy $dummy {mim cmc C2P} {mimc1 C1PB C1PA} {mimc1 C1NB C1NA} {mim cmc C2N} $dummy $dummy] 0
+set y [expr {$y + $pitch_y}]
+caprow $y $ring 0
+set flip 0
 foreach pattern $core {
     set y [expr {$y + $pitch_y}]
     set items [list $dummy]
     foreach unit $pattern {lappend items [list mim {*}$plates($unit)]}
     lappend items $dummy
-    caprow $y $items
+    caprow $y $items $flip
+    set flip [expr {!$flip}]
 }
 set y [expr {$y + $pitch_y}]
-caprow $y [lrepeat 8 $dummy]
+caprow $y $ring 0
 set top [expr {max($y + 9.0, $left_top)}]
 
+# Both halves of a pair get the same trunk length, and the net between them in the spine
+# covers it.
+foreach {p n} $halves {
+    if {[info exists span($p)] && [info exists span($n)]} {
+        set span($p) [concat $span($p) $span($n)]
+        set span($n) $span($p)
+    }
+}
+for {set i 1} {$i < [llength $spine] - 1} {incr i} {
+    lassign [lrange $spine [expr {$i - 1}] [expr {$i + 1}]] p q n
+    if {$q ne "VSS" && [info exists mirror($p)] && $mirror($p) eq $n && [info exists span($p)]} {
+        lappend span($q) {*}$span($p)
+    }
+}
+
 # Trunks, with the ports and the probed inner nets labelled on them. The ports run up to the
-# top edge, where the level above reaches them.
+# top edge, where the level above reaches them. The VSS trunks run the full height and meet
+# the strap at the bottom.
 set ports {VDD VSS INP INN VREFP VREFN VCM VCMI PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB
     DP DPB DN DNB RST RSTB PRE PREB VBP VBPC VBNC VREF OUTP OUTN}
 set probed {gp gn cmc tsp tsn bsp bsn}
-set index 0
-foreach net $nets {
+set strap -1.5
+set vss_x [vss_trunks 0 1e9]
+hwire m2 $strap [expr {[lindex $vss_x 0] - 0.7}] [expr {[lindex $vss_x end] + 0.3}] 0.4
+foreach entry $trunks {
+    lassign $entry net tx w
+    set first [expr {$tx == [trunk_x $net]}]
     set port [expr {[lsearch -exact $ports $net] >= 0}]
-    if {![info exists span($net)]} {set span($net) [list [expr {$top - 6.0}]]}
-    set y1 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.4}]
-    set y2 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.4}]
-    if {$port} {set y2 $top}
-    set tx [trunk_x $net]
-    vwire m3 $tx $y1 $y2 [trunk_width $net]
-    if {$port || [lsearch -exact $probed $net] >= 0} {
+    if {$net eq "VSS"} {
+        set y1 [expr {$strap - 0.4}]
+        set y2 $top
+        via2 $tx $strap
+    } else {
+        if {![info exists span($net)]} {set span($net) [list [expr {$top - 6.0}]]}
+        set y1 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.4}]
+        set y2 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.4}]
+        if {$port} {set y2 $top}
+    }
+    vwire m3 $tx $y1 $y2 $w
+    if {$first && ($port || [lsearch -exact $probed $net] >= 0)} {
         centred $tx [expr {$y2 - 0.5}] 0.3 0.3
         label $net c metal3
     }
 }
+set index 0
 foreach net $ports {
     centred [trunk_x $net] [expr {$top - 0.5}] 0.3 0.3
     port make [incr index]
