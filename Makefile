@@ -128,7 +128,8 @@ sweep: all
 	$(PYTHON) tools/model_sweep.py build/sweep $(SWEEP_JOBS) \
 	  $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/sweep/bench_$(corner)/spec/model/$(corner))
 
-pytest: venv
+# the unit tests read the merged extraction of the drawn first integrator, so it is built first
+pytest: venv $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
