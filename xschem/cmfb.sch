@@ -1,9 +1,16 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {C2 0.5 pF, top plate on CMC} 0 -80 0 0 0.2 0.2 {}
+T {C1 = C2/4} 200 -80 0 0 0.2 0.2 {}
+T {series switch inside the CM loop: about 1 kOhm, well below C2 at the CM crossover} 0 180 0 0 0.2 0.2 {}
+T {precharge: minimum size, settles within the hold} 880 180 0 0 0.2 0.2 {}
+T {C1 switches: minimum size, RC about 1 ns} 0 440 0 0 0.2 0.2 {}
+T {C1 precharge to VCM and the reference: minimum size, the phases stop while PRE is high} 0 960 0 0 0.2 0.2 {}
+T {CMC on the shorted outputs: the sinks settle at their own control voltage} 1780 120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=OUTP}
@@ -17,21 +24,18 @@ C {devices/ipin.sym} -300 180 0 0 {name=p10 lab=PH2}
 C {devices/ipin.sym} -300 200 0 0 {name=p11 lab=PH2B}
 C {devices/ipin.sym} -300 220 0 0 {name=p12 lab=PRE}
 C {devices/ipin.sym} -300 240 0 0 {name=p13 lab=PREB}
-T {C2 0.5 pF, top plate on CMC} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 0 0 0 {name=C2P model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 -30 0 0 {name=l1 lab=CMC}
 C {devices/lab_pin.sym} 40 30 0 0 {name=l2 lab=C2P}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 0 0 0 {name=C2N model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 -30 0 0 {name=l3 lab=CMC}
 C {devices/lab_pin.sym} 140 30 0 0 {name=l4 lab=C2N}
-T {C1 = C2/4} 200 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=C1P model=cap_mim_m3_1 W=7.76 L=7.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=C1PB}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l6 lab=C1PA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 0 0 0 {name=C1N model=cap_mim_m3_1 W=7.76 L=7.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l7 lab=C1NB}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l8 lab=C1NA}
-T {series switch inside the CM loop: about 1 kOhm, well below C2 at the CM crossover} 0 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 260 0 0 {name=MNOP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 60 230 0 1 {name=l9 lab=OUTP}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l10 lab=PREB}
@@ -52,7 +56,6 @@ C {devices/lab_pin.sym} 700 290 0 1 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l22 lab=PRE}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l23 lab=C2N}
 C {devices/lab_pin.sym} 700 260 0 1 {name=l24 lab=VDD}
-T {precharge: minimum size, settles within the hold} 880 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 260 0 0 {name=MNPP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 230 0 1 {name=l25 lab=C2P}
 C {devices/lab_pin.sym} 900 260 0 0 {name=l26 lab=PRE}
@@ -76,14 +79,13 @@ C {devices/lab_pin.sym} 1580 260 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 260 0 0 {name=MNPR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l41 lab=CMC}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l42 lab=PRE}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l43 lab=VREF}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l43 lab=OUTP}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 260 0 0 {name=MPPR L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 290 0 1 {name=l45 lab=CMC}
 C {devices/lab_pin.sym} 1980 260 0 0 {name=l46 lab=PREB}
-C {devices/lab_pin.sym} 2020 230 0 1 {name=l47 lab=VREF}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l47 lab=OUTP}
 C {devices/lab_pin.sym} 2020 260 0 1 {name=l48 lab=VDD}
-T {C1 switches: minimum size, RC about 1 ns} 0 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 520 0 0 {name=MNAP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 60 490 0 1 {name=l49 lab=OUTP}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l50 lab=PH1}
@@ -164,3 +166,43 @@ C {devices/lab_pin.sym} 1580 810 0 1 {name=l109 lab=VREF}
 C {devices/lab_pin.sym} 1540 780 0 0 {name=l110 lab=PH2B}
 C {devices/lab_pin.sym} 1580 750 0 1 {name=l111 lab=C1NB}
 C {devices/lab_pin.sym} 1580 780 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 1040 0 0 {name=MNQPA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 60 1010 0 1 {name=l200 lab=C1PA}
+C {lab_pin.sym} 20 1040 0 0 {name=l201 lab=PRE}
+C {lab_pin.sym} 60 1070 0 1 {name=l202 lab=VCM}
+C {lab_pin.sym} 60 1040 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1040 0 0 {name=MPQPA L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 1010 0 1 {name=l204 lab=C1PA}
+C {lab_pin.sym} 220 1040 0 0 {name=l205 lab=PREB}
+C {lab_pin.sym} 260 1070 0 1 {name=l206 lab=VCM}
+C {lab_pin.sym} 260 1040 0 1 {name=l207 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1040 0 0 {name=MNQPB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 1010 0 1 {name=l208 lab=C1PB}
+C {lab_pin.sym} 460 1040 0 0 {name=l209 lab=PRE}
+C {lab_pin.sym} 500 1070 0 1 {name=l210 lab=VREF}
+C {lab_pin.sym} 500 1040 0 1 {name=l211 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1040 0 0 {name=MPQPB L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 1010 0 1 {name=l212 lab=C1PB}
+C {lab_pin.sym} 660 1040 0 0 {name=l213 lab=PREB}
+C {lab_pin.sym} 700 1070 0 1 {name=l214 lab=VREF}
+C {lab_pin.sym} 700 1040 0 1 {name=l215 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1040 0 0 {name=MNQNA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 1010 0 1 {name=l216 lab=C1NA}
+C {lab_pin.sym} 900 1040 0 0 {name=l217 lab=PRE}
+C {lab_pin.sym} 940 1070 0 1 {name=l218 lab=VCM}
+C {lab_pin.sym} 940 1040 0 1 {name=l219 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1040 0 0 {name=MPQNA L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 1010 0 1 {name=l220 lab=C1NA}
+C {lab_pin.sym} 1100 1040 0 0 {name=l221 lab=PREB}
+C {lab_pin.sym} 1140 1070 0 1 {name=l222 lab=VCM}
+C {lab_pin.sym} 1140 1040 0 1 {name=l223 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1040 0 0 {name=MNQNB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 1010 0 1 {name=l224 lab=C1NB}
+C {lab_pin.sym} 1340 1040 0 0 {name=l225 lab=PRE}
+C {lab_pin.sym} 1380 1070 0 1 {name=l226 lab=VREF}
+C {lab_pin.sym} 1380 1040 0 1 {name=l227 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1040 0 0 {name=MPQNB L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1010 0 1 {name=l228 lab=C1NB}
+C {lab_pin.sym} 1540 1040 0 0 {name=l229 lab=PREB}
+C {lab_pin.sym} 1580 1070 0 1 {name=l230 lab=VREF}
+C {lab_pin.sym} 1580 1040 0 1 {name=l231 lab=VDD}
