@@ -23,7 +23,7 @@ CORNER ?= tt
 # parallel simulations of the sign-off run; more than four on one machine slow each run down
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all netlists sequencer flow model layout extracted layout-png venv run sim review-wakeup crossings reltol-check klu-check sweep plots test pytest signoff clean
+.PHONY: all netlists sequencer flow model layout extracted layout-png venv run sim review-wakeup crossings dc-mismatch reltol-check klu-check sweep plots test pytest signoff clean
 all: netlists sequencer flow model layout extracted venv
 
 # numpy, scipy and pytest for the measurements, in a virtual environment of the project's own
@@ -105,6 +105,10 @@ review-wakeup: all
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md (outside CI)
 crossings: all
 	bash tools/crossings.sh
+
+# the dc bench with four mismatch samples at tt and ss_cold, written to doc/dc_mismatch.md (outside CI)
+dc-mismatch: all
+	bash tools/dc_mismatch.sh
 
 # the whole-modulator tolerance against reltol 1e-4 on dc runs at tt and ss_cold (outside CI)
 reltol-check: all

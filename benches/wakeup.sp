@@ -23,6 +23,11 @@
 * less than its last digit (Whole-modulator tolerance, KLU).
 .options klu
 
+* The routed sequencer cells count wrong at the modulator's 3e-3: in a run with the phases stopped
+* through PRE, their READY never rose within 30 clocks. At 1e-3 they match the co-simulated READY to
+* 0.2 ns for half again the CPU time (a 2 ns step limit instead left them two clocks early).
+.options reltol=1e-3
+
 * supply ramps with power-down held high
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vbref_src vbref 0 pwl(0 0 {tramp} {vdd})

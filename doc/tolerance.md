@@ -106,7 +106,7 @@ roughly:
 
 The present deck reads the earlier one within 0.74 dB and 3e-6 FS at both corners, and reltol
 1e-3 moves it by 0.14 dB at ss_cold. Left without the second integrator, the deck read 7.5 dB
-high at ss_cold although it agreed at tt, so the second integrator stays (see the design
+low at ss_cold (67.07 against 74.53 dB) although it agreed at tt, so the second integrator stays (see the design
 failures). The same present deck run by `signoff sim` at tt, with its netlist in another order,
 read 65.35 dB for sample 1 against 65.65 dB by hand, so the figure carries about 0.3 dB of the
 simulator's own scatter. The fit's floor moves with the deck and not with the tolerance: 68.7 to 69.1 dB in every row at
