@@ -387,13 +387,18 @@ set switches {
     xs1tn tsn VCMI PH1 PH1B l   xs1bn bsn INN PH1D PH1DB l
     xdnn bsn VREFP DN DNB l     xdpn bsn VREFN DP DPB l
 }
-# Switches of the common-mode feedback: P side, cmc, N side in mirrored order
+# Switches of the common-mode feedback: P side, cmc, N side in mirrored order.
+# Each C1 precharge switch sits beside the phase-2 switch of the same plate, with which it
+# shares both nets. The precharge of cmc onto OUTP has no mirror; its OUTP stub is on the left,
+# beside C1PB, because with a cmc stub on both sides OUTP took 2.4 fF more from cmc than OUTN.
 set cmfb_switches {
     op OUTP C2P PREB PRE m      pp C2P VCM PRE PREB x
     ap1 OUTP C1PA PH1 PH1B x    ap2 VCM C1PA PH2 PH2B x
+    qpa VCM C1PA PRE PREB x     qpb VREF C1PB PRE PREB x
     bp2 VREF C1PB PH2 PH2B x    bp1 cmc C1PB PH1 PH1B x
-    pr cmc VREF PRE PREB r
+    pr OUTP cmc PRE PREB r
     bn1 cmc C1NB PH1 PH1B x     bn2 VREF C1NB PH2 PH2B x
+    qnb VREF C1NB PRE PREB x    qna VCM C1NA PRE PREB x
     an2 VCM C1NA PH2 PH2B x     an1 OUTN C1NA PH1 PH1B x
     pn C2N VCM PRE PREB x       on OUTN C2N PREB PRE m
 }
