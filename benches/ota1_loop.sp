@@ -48,7 +48,9 @@ egp fgp 0 vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
 lgp fgp xint1.gp 1e9
 egn fgn 0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
 lgn fgn xint1.gn 1e9
-ecmc fcmc 0 vol='v(vref1) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+* CMC's tie stops at ground. Below it the CMFB's precharge switch turns on and joins CMC to
+* OUTP, which gives a second operating point with the outputs and VREF below ground (ss_cold).
+ecmc fcmc 0 vol='max(0, v(vref1) + 0.5*(v(outp) + v(outn)) - v(vcm))'
 lcmc fcmc xint1.cmc 1e9
 
 * injection points
