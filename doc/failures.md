@@ -125,12 +125,33 @@ ends, which gives 27.8 MHz at tt.
 
 ## Wake-up and references
 
-**VCM pumped during the hold.** With the VCM string now open in power-down, the wakeup bench prints
-VCM at the PRE release. It reads 34 mV high at tt, although the string itself settles within a
+**VCM pumped during the hold.** With the VCM string open in power-down, the wakeup bench prints
+VCM at the PRE release. It read 34 to 43 mV high, although the string itself settles within a
 microsecond of the release. During the hold the outputs are shorted but their common mode runs
-open loop, up to 1.79 V, and each clock the CMFB's C1 carries charge from the outputs into VCM,
-about 1 uA into the string's 25 kOhm. VCM is back within 1.4 mV by READY and the output common
-mode at READY is 8.4 mV from 0.9 V (tt). The pump itself is not removed yet (see the design review).
+open loop, up to 1.79 V, and each clock the CMFB's C1 carried charge from the outputs into VCM,
+against which C2 was being precharged. The summer did the same with x1 and x2: in a run with C1's
+output switches held open through PRE, VCM still stood 12 mV low at the release (tt, first wake-up,
+schematic). The clock generator's power-down input is now driven by PRE, so every phase stops
+through the hold and nothing switches onto VCM. VCM at the release is within 1.7 mV of 0.9 V at
+every corner (row precharge_vcm).
+
+**Stopped phases left C1 without a charge.** With the phases stopped, C1 was no longer refreshed
+to VCM minus the reference in phase 2, and after the supply ramp it held whatever its plates were
+left with. One clock after PRE's release the outputs' common mode stood 82 mV high at tt and took
+microseconds to come back through C1 alone. The CMFB now precharges C1 to VCM and the reference
+while PRE is high, with four minimum-size transmission gates.
+
+**Control node precharged at the reference.** Even with C1 and C2 precharged, the second
+integrator's outputs came back 125 mV low one clock after PRE's release (tt, schematic, row
+precharge_output_cm at most 30 mV). The control node drives the gates of the two 40/9 sinks, which
+hold several picofarads against C2's 1 pF, and PRE tied it to the reference (0.705 V) while the
+sinks need 0.696 V. On release the node keeps its charge, so the 9 mV difference came back at the
+outputs multiplied by about 1 + C_gate/C2, and C1 took microseconds to remove it. Ideal VCMI and
+break-before-make switches left the figure unmoved. PRE now ties the control node to the shorted
+outputs instead of the reference. The common-mode loop then settles the node at the sinks' own
+control voltage during the hold and the outputs near it, and C2 holds that voltage against VCM.
+One clock after PRE's release the outputs are within 14 mV of 0.9 V at every corner (schematic,
+`signoff sim signoff/dsm.toml wakeup --schematic` on 06a8e8b).
 
 **Common mode at READY moved with the solver.** Rerun on KLU by `make klu-check`, the wakeup deck
 read the output common mode at READY 8.77 mV from 0.9 V at tt against 6.18 mV on Sparse 1.3, while
@@ -168,7 +189,7 @@ beside its 30 mV limit.
 
 **PD to the outputs had no time in the first constraints.** The first SDC bounded every path from PD at 20 ns and gave the outputs an output delay of 20 ns as well, so the path from PD through the output gating had a required time of 0 and missed by 0.93 ns at the slow corner. The outputs now have 5 ns of output delay, which stands for the macro's buffers to the switches, and PD's bound is 10 ns, which leaves 3.4 ns of slack.
 
-**Routed sequencer cells counting wrong at loose tolerance.** Simulated alone at ff_hot with the whole-modulator reltol of 3e-3, the kit flip-flops of the routed sequencer changed state at falling clock edges, against their D inputs. PRE fell 1, 17 and 18 clocks after the release instead of once at 18. At 3e-4 every output was still four clocks late. From 1e-4 the count is exact (PRE at 18, RST at 26, READY at 30). In the wakeup deck the modulator keeps the time steps short, so the cells' READY lands within 0.22 ns of the co-simulated READY at 3e-3. The wakeup bench prints that distance (cells_ready_error_ns), so a wrong count in the cells fails a row.
+**Routed sequencer cells counting wrong at loose tolerance.** Simulated alone at ff_hot with the whole-modulator reltol of 3e-3, the kit flip-flops of the routed sequencer changed state at falling clock edges, against their D inputs. PRE fell 1, 17 and 18 clocks after the release instead of once at 18. At 3e-4 every output was still four clocks late. From 1e-4 the count is exact (PRE at 18, RST at 26, READY at 30). The wakeup bench prints the distance of the cells' READY from the co-simulated one (cells_ready_error_ns), so a wrong count in the cells fails a row. At 3e-3 the modulator's own steps kept the cells right (within 0.22 ns) until the phases were stopped through PRE. Then the cells' READY came 1172 ns (three clocks) from the co-simulated one at tt, and in a shortened run it never rose. The wakeup deck now runs at 1e-3, where the cells land within 0.5 ns at every corner, for about half again the CPU time. A 2 ns step limit at 3e-3 left them two clocks early, and a charge tolerance of 1e-16 C was right but cost more than twice the time.
 
 ## Real-number model and its block benches
 
