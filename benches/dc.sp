@@ -15,6 +15,13 @@
 * mean beyond its own scatter nor the fitted offset at any corner (Whole-modulator tolerance, KLU).
 .options klu
 
+* A reltol of 1e-3 through the wake-up, and the pins' 3e-3 from two clocks after READY. At 3e-3
+* the step that reaches the sequencer's CLK event at PRE's release was rejected at ss_cold after
+* the co-simulation had already run to it, and Icarus reported a time reversal that voided the
+* run at every input (see the design failures).
+.options reltol=1e-3
+.csparam tloose={trelease + 32*tclk}
+
 vsupply vdd 0 {vdd}
 vbref_src vbref 0 {vdd}
 
@@ -30,7 +37,11 @@ cload_ready ready 0 10f
 .save v(clk) v(dout) v(ready) v(xdut.xloop.x1p) v(xdut.xloop.x1n)
 
 .control
+stop when time > $&tloose
 run
+option reltol=3e-3
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

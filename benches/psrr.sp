@@ -13,12 +13,15 @@
 .include $ROOT/spice/dsm.spice
 .include $ROOT/benches/include/macro_pins.sp
 
-* KLU, and a reltol of 1e-3 in place of the pins' 3e-3. At 3e-3 the step that reaches the
-* sequencer's CLK event at PRE's release was rejected after the co-simulation had already run to
-* it, in 4 of 15 runs to 14 us over the three corners and five draws, and Icarus reports a time
-* reversal, which voids the run. At 1e-3 none of the 15 did (see the design failures).
+* KLU, and a reltol of 1e-3 through the wake-up in place of the pins' 3e-3. At 3e-3 the step that
+* reaches the sequencer's CLK event at PRE's release was rejected after the co-simulation had
+* already run to it, in 4 of 15 runs to 14 us over the three corners and five draws, and Icarus
+* reports a time reversal, which voids the run. At 1e-3 none of the 15 did (see the design
+* failures). Two clocks after READY the control block goes back to 3e-3, the dc deck's tolerance,
+* for the fit window (Whole-modulator tolerance, psrr).
 .options klu
 .options reltol=1e-3
+.csparam tloose={trelease + 32*tclk}
 
 * Ripple on the supply and on the bias mirror's reference alike. 50 mV, under 3 % of the supply,
 * lifts the ripple term well above the simulator's own noise in the increments of x1.
@@ -54,7 +57,11 @@ cload_ready ready 0 10f
 .save v(clk) v(dout) v(ready) v(inp) v(inn) v(xloop.x1p) v(xloop.x1n) v(vdd)
 
 .control
+stop when time > $&tloose
 run
+option reltol=3e-3
+delete all
+resume
 let x1 = v(xloop.x1p) - v(xloop.x1n)
 let u = v(inp) - v(inn)
 set wr_singlescale

@@ -67,8 +67,11 @@ change_deck() {
     local run=$1/run.sp
     case $mode in
     reltol)
-        sed -i 's/^\.options reltol=3e-3$/.options reltol=1e-4/' "$run"
-        grep -q '^\.options reltol=1e-4$' "$run" ;;
+        # every tolerance of the deck, the wake-up's and the one its control block sets after READY
+        sed -i -e 's/^\.options reltol=[0-9.e-]*$/.options reltol=1e-4/' \
+            -e 's/^option reltol=[0-9.e-]*$/option reltol=1e-4/' "$run"
+        grep -q '^\.options reltol=1e-4$' "$run"
+        ! grep -q '^\.*options* reltol=[0-9.]*e-3$' "$run" ;;
     klu)
         if grep -q '^\.options klu$' "$run"; then
             sed -i '/^\.options klu$/d' "$run"

@@ -80,7 +80,11 @@ Where a row has several runs at a corner (DC inputs, mismatch samples) the worst
 | worst setup slack, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 3.37 | | | routed |
 | worst hold slack, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.11 | | | routed |
 
-The dc rows run with mismatch off; the offset under mismatch is the offset row below. The
+CI runs the dc rows with mismatch off, so dc_mean holds the systematic error of the bitstream
+mean alone. The untrimmed offset reaches the bitstream mean in the psrr bench, which runs the
+whole modulator under four mismatch samples at every corner and prints its sinc2 mean against
+its input (row dc_mean_mismatch below), and in the recorded run of `make dc-mismatch`, the dc
+bench under four samples at -0.5, 0 and +0.5 FS at tt and ff_hot (doc/dc_mismatch.md). The
 stretch row of supply rejection (at least 60 dB) is met, at 65.3 dB worst. The flow rows judge
 the sequencer's own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell corners.
 
@@ -119,12 +123,13 @@ branch of the PMOS mirror that feeds IBIAS. At ff_hot the cells add 0.072 uA in 
 The reference currents (about 5 uA from VREFP to VREFN) and the 10 uA of the mirror's own
 reference branch are the bench's.
 
-The psrr bench runs the first integrator in a first-order loop through the real summer, with
-the second integrator held in reset, 50 mV of 10 kHz ripple on the supply and on the bias
-mirror's reference, and every block of the modulator but the comparator. The decision is the
-sign of the summer's output at each comparator clock, driven onto D from a source; the whole-
-modulator tolerance note compares it with the earlier deck that had the comparator's latch. At
-ss_cold the ripple takes the supply down to 1.57 V, just under the specification's range.
+The psrr bench runs the whole modulator with 50 mV of 10 kHz ripple on the supply and on the
+bias mirror's reference. Both integrators run, the summer sees the real x2, and the sequencer is
+co-simulated on the rippled supply, so PRE and RST follow its counts. The decision is the sign of
+the summer's output at each comparator clock, driven onto D from a source; the whole-modulator
+tolerance note compares it with the earlier deck that had the comparator's latch. The fit of the
+first integrator's increments starts after READY. At ss_cold the ripple takes the supply down to
+1.57 V, just under the specification's range.
 
 ## Getting started
 
@@ -154,6 +159,7 @@ Other targets, all outside CI:
 | `make layout-png` | doc/integ1_layout.png from the GDS |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, written to doc/crossings.md |
 | `make reltol-check` | dc at reltol 1e-4 beside the 3e-3 of CI, at tt and ss_cold (whole-modulator tolerance note) |
+| `make dc-mismatch` | dc under four mismatch samples at -0.5, 0 and +0.5 FS, at tt and ff_hot, written to doc/dc_mismatch.md |
 | `make klu-check` | dc, psrr and wakeup on KLU beside Sparse 1.3, side by side (whole-modulator tolerance note) |
 | `make review-wakeup CORNER=ss_cold` | the wake-up cases of the design review |
 | `make sweep` | SNDR against input level from -80 to 0 dBFS at every corner on the model, written to doc/model_sweep.md and .csv |

@@ -20,12 +20,14 @@ mismatch. The leaf cells are simulated from their schematics and the first integ
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first OTA unity-gain frequency with its integrator load (extracted) | at least 20 | 22.233 | MHz | ff_high_rc | 22.233 | 37.611 | met on the schematic |
-| first OTA differential loop phase margin in the integration phase | at least 60 | 84.72 | deg | ff_cold_high_supply | 84.72 | 97.502 | met on the schematic |
-| first OTA common-mode feedback loop phase margin | at least 45 | 85.711 | deg | ss_cold_nominal_rc | 85.711 | 88.25 | met on the schematic |
-| second OTA differential loop phase margin in the integration phase | at least 60 | 66.123 | deg | ff_cold_high_supply | 66.123 | 88.976 | met on the schematic |
-| second OTA common-mode feedback loop phase margin | at least 45 | 72.313 | deg | ss_cold_nominal_rc | 72.313 | 73.925 | met on the schematic |
-| comparator kickback on the summer's top plates while its bottom plates are driven | at most 20 | 19.013 | mV | ss_low_rc | 8.0064 | 19.013 | met on the schematic |
+| first OTA unity-gain frequency with its integrator load (extracted) | at least 20 | 21.333 | MHz | ff_high_rc | 21.333 | 35.804 | met on the schematic |
+| first OTA differential loop phase margin in the integration phase | at least 60 | 84.592 | deg | ff_cold_high_supply | 84.592 | 96.943 | met on the schematic |
+| first OTA common-mode feedback loop phase margin | at least 45 | 84.525 | deg | ss_cold_nominal_rc | 84.525 | 86.576 | met on the schematic |
+| second OTA differential loop phase margin in the integration phase | at least 60 | 66.134 | deg | ff_cold_high_supply | 66.134 | 88.966 | met on the schematic |
+| second OTA common-mode feedback loop phase margin | at least 45 | 72.321 | deg | ss_cold_nominal_rc | 72.321 | 73.931 | met on the schematic |
+| comparator kickback on the summer's top plates while its bottom plates are driven | at most 20 | 19.001 | mV | ss_low_rc | 8.0267 | 19.001 | met on the schematic |
+| latch split to PH1D's fall, +/-1 mV changing sign every clock, real clock generator | at least 1 | 1.474 | ns | ff_cold_high_supply | 1.474 | 3.205 | met on the schematic |
+| decisions in the deadline run whose D does not follow the sign of the input | at most 0 | 0 |  | ss_cold_nominal_rc | 0 | 0 | met on the schematic |
 | worst on-resistance of the Cs1 switch over 0.3 to 1.4 V, 8 ns with 3 pF | at most 2700 | 2353.2 | Ohm | ss_cold_nominal_rc temp=-40 | 460.35 | 2353.2 | met |
 | OTA1 input-referred flicker noise from 200 Hz to 10 kHz, estimate from .noise | at most 2e-11 | 1.8339e-11 | V^2 | ss_hot_low_supply | 1.5666e-11 | 1.8339e-11 | met on the schematic |
 | shortest gap between one phase opening and the other closing | at least 5 | 6.115 | ns | ff_cold_high_supply | 6.115 | 14.042 | met on the schematic |
@@ -39,8 +41,8 @@ mismatch. The leaf cells are simulated from their schematics and the first integ
 | spread of the latch tail voltage at the start of 15 alternate and paired decisions | at most 10 | 2.759 | mV | ff_hot_low_supply | 0.694 | 2.759 | met on the schematic |
 | OTA1 tail VSD minus VDSAT, with VCMI as biased and 50 mV high | at least 50 | 408.71 | mV | ss_cold_nominal_rc vcmi_shift=0.05 | 408.71 | 1019.1 | met on the schematic |
 | OTA2 tail VSD minus VDSAT, with VCMI as biased and 50 mV high | at least 50 | 521.78 | mV | ss_cold_nominal_rc vcmi_shift=0.05 | 521.78 | 1162.6 | met on the schematic |
-| OTA1 loop crossing over OTA crossing, relative distance from the feedback factor of the capacitances | at most 0.05 | 0.042622 |  | ss_low_rc | 0.014981 | 0.042622 | met on the schematic |
-| OTA2 loop crossing over OTA crossing, relative distance from the feedback factor of the capacitances | at most 0.05 | 0.047648 |  | ff_cold_high_supply | 0.0044655 | 0.047648 | met on the schematic |
+| OTA1 loop crossing over OTA crossing, relative distance from the feedback factor of the capacitances | at most 0.05 | 0.044855 |  | ss_low_rc | 0.017562 | 0.044855 | met on the schematic |
+| OTA2 loop crossing over OTA crossing, relative distance from the feedback factor of the capacitances | at most 0.05 | 0.047607 |  | ff_cold_high_supply | 0.0044286 | 0.047607 | met on the schematic |
 | a 20 ns PD pulse during the count restarts the whole wake-up count (co-simulated) | at least 1 | 1 |  | ss_cold_nominal_rc | 1 | 1 | met on the schematic |
 | sequencer outputs at neither rail after the first PD (co-simulated, kit buffers) | at most 0 | 0 |  | ss_cold_nominal_rc | 0 | 0 | met on the schematic |
 
@@ -48,14 +50,16 @@ mismatch. The leaf cells are simulated from their schematics and the first integ
 
 | Row | ss_cold_nominal_rc | ff_hot_low_supply | ss_hot_low_supply | ff_cold_high_supply | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
-| ota1_ugf | 34.4938 | 25.3074 | 23.2107 | 35.6475 | 37.611 | 22.2332 |
-| ota1_pm | 97.5023 | 88.7815 | 96.3164 | 84.7202 | 95.5192 | 87.9032 |
-| ota1_cm_pm | 85.711 | 88.2503 | 87.6235 | 87.6255 | 86.0654 | 87.7612 |
-| ota2_pm | 88.9763 | 71.2523 | 81.5288 | 66.1231 | 85.5091 | 71.5112 |
-| ota2_cm_pm | 72.3134 | 73.7855 | 73.7393 | 73.7281 | 72.5794 | 73.9246 |
-| summer_kick | 18.5214 | 10.7579 | 11.8561 | 9.22329 | 19.0133 | 8.00639 |
+| ota1_ugf | 32.9701 | 24.0906 | 22.2537 | 33.9203 | 35.804 | 21.3333 |
+| ota1_pm | 96.9429 | 88.5588 | 95.8055 | 84.5921 | 95.0224 | 87.6517 |
+| ota1_cm_pm | 84.5252 | 86.5759 | 86.49 | 86.0625 | 84.7877 | 86.3704 |
+| ota2_pm | 88.966 | 71.2603 | 81.5282 | 66.1339 | 85.5017 | 71.5189 |
+| ota2_cm_pm | 72.3207 | 73.795 | 73.7468 | 73.7363 | 72.5883 | 73.9312 |
+| summer_kick | 18.6047 | 10.8209 | 11.8476 | 9.60019 | 19.0006 | 8.02665 |
+| comparator_deadline | 3.205 | 2.649 | 2.798 | 1.474 | 3.204 | 1.741 |
+| comparator_deadline_errors | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | switch_ron_cs1 | 2353.19, 1176.48 | 838.681, 744.683 | 2353.19, 1176.48 | 460.345, 514.406 | 2353.19, 1176.48 | 460.345, 514.406 |
-| ota1_flicker | 1.6644468698e-11 | 1.8058458736e-11 | 1.8339064173e-11 | 1.5665675583e-11 | 1.6741727127e-11 | 1.7761379316e-11 |
+| ota1_flicker | 1.6644422065e-11 | 1.8058351688e-11 | 1.8338941529e-11 | 1.5665666852e-11 | 1.6741676589e-11 | 1.776135272e-11 |
 | clock_nonoverlap | 13.103 | 11.06 | 14.042 | 6.115 | 13.103 | 7.792 |
 | clock_nonoverlap_max | 13.55 | 11.498 | 14.478 | 6.358 | 13.55 | 8.033 |
 | clock_delay | 7.144 | 6.077 | 7.52 | 3.327 | 7.144 | 4.205 |
@@ -67,22 +71,24 @@ mismatch. The leaf cells are simulated from their schematics and the first integ
 | comparator_tail_start | 0.8312 | 2.759 | 0.856 | 1.424 | 0.8312 | 0.694 |
 | ota1_tail_headroom | 449.86901967, 408.71420571 | 792.75292946, 752.34885703 | 564.41517224, 523.81834163 | 946.50726447, 904.20668381 | 485.3396556, 444.12636803 | 1019.0917878, 977.80399345 |
 | ota2_tail_headroom | 563.01234058, 521.77896862 | 935.1347938, 894.61773085 | 706.73132227, 666.06253662 | 1060.5864274, 1018.2991434 | 598.54125399, 557.25941704 | 1162.6402201, 1121.326345 |
-| ota1_crossing_error | 0.0424863 | 0.0223847 | 0.0222274 | 0.0149807 | 0.042622 | 0.0186228 |
-| ota2_crossing_error | 0.00446552 | 0.0369873 | 0.0192529 | 0.0476481 | 0.00446694 | 0.0270782 |
+| ota1_crossing_error | 0.0444309 | 0.0250877 | 0.0245897 | 0.0175618 | 0.0448549 | 0.0206153 |
+| ota2_crossing_error | 0.00442861 | 0.0369208 | 0.0192296 | 0.0476071 | 0.00447887 | 0.027042 |
 | sequencer_restart | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | sequencer_cosim_unknowns | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Rows as the sign-off command printed them
 
 ```
-row ota1_ugf, met on the schematic: 22.2332 MHz (at least 20) at ff_high_rc; 6 values from 22.233 to 37.611
-row ota1_pm, met on the schematic: 84.7202 deg (at least 60) at ff_cold_high_supply; 6 values from 84.72 to 97.502
-row ota1_cm_pm, met on the schematic: 85.711 deg (at least 45) at ss_cold_nominal_rc; 6 values from 85.711 to 88.25
-row ota2_pm, met on the schematic: 66.1231 deg (at least 60) at ff_cold_high_supply; 6 values from 66.123 to 88.976
-row ota2_cm_pm, met on the schematic: 72.3134 deg (at least 45) at ss_cold_nominal_rc; 6 values from 72.313 to 73.925
-row summer_kick, met on the schematic: 19.0133 mV (at most 20) at ss_low_rc; 6 values from 8.0064 to 19.013
+row ota1_ugf, met on the schematic: 21.3333 MHz (at least 20) at ff_high_rc; 6 values from 21.333 to 35.804
+row ota1_pm, met on the schematic: 84.5921 deg (at least 60) at ff_cold_high_supply; 6 values from 84.592 to 96.943
+row ota1_cm_pm, met on the schematic: 84.5252 deg (at least 45) at ss_cold_nominal_rc; 6 values from 84.525 to 86.576
+row ota2_pm, met on the schematic: 66.1339 deg (at least 60) at ff_cold_high_supply; 6 values from 66.134 to 88.966
+row ota2_cm_pm, met on the schematic: 72.3207 deg (at least 45) at ss_cold_nominal_rc; 6 values from 72.321 to 73.931
+row summer_kick, met on the schematic: 19.0006 mV (at most 20) at ss_low_rc; 6 values from 8.0267 to 19.001
+row comparator_deadline, met on the schematic: 1.474 ns (at least 1) at ff_cold_high_supply; 6 values from 1.474 to 3.205
+row comparator_deadline_errors, met on the schematic: 0 (at most 0) at ss_cold_nominal_rc; 6 values from 0 to 0
 row switch_ron_cs1, met: 2353.19 Ohm (at most 2700) at ss_cold_nominal_rc temp=-40; 12 values from 460.35 to 2353.2
-row ota1_flicker, met on the schematic: 1.833906e-11 V^2 (at most 2e-11) at ss_hot_low_supply; 6 values from 1.5666e-11 to 1.8339e-11
+row ota1_flicker, met on the schematic: 1.833894e-11 V^2 (at most 2e-11) at ss_hot_low_supply; 6 values from 1.5666e-11 to 1.8339e-11
 row clock_nonoverlap, met on the schematic: 6.115 ns (at least 5) at ff_cold_high_supply; 6 values from 6.115 to 14.042
 row clock_nonoverlap_max, met on the schematic: 14.478 ns (at most 25) at ss_hot_low_supply; 6 values from 6.358 to 14.478
 row clock_delay, met on the schematic: 7.52 ns (at most 8) at ss_hot_low_supply; 6 values from 3.327 to 7.52
@@ -94,8 +100,8 @@ row comparator_errors, met on the schematic: 0 (at most 0) at ss_cold_nominal_rc
 row comparator_tail_start, met on the schematic: 2.759 mV (at most 10) at ff_hot_low_supply; 6 values from 0.694 to 2.759
 row ota1_tail_headroom, met on the schematic: 408.7142 mV (at least 50) at ss_cold_nominal_rc vcmi_shift=0.05; 12 values from 408.71 to 1019.1
 row ota2_tail_headroom, met on the schematic: 521.779 mV (at least 50) at ss_cold_nominal_rc vcmi_shift=0.05; 12 values from 521.78 to 1162.6
-row ota1_crossing_error, met on the schematic: 0.042622 (at most 0.05) at ss_low_rc; 6 values from 0.014981 to 0.042622
-row ota2_crossing_error, met on the schematic: 0.0476481 (at most 0.05) at ff_cold_high_supply; 6 values from 0.0044655 to 0.047648
+row ota1_crossing_error, met on the schematic: 0.0448549 (at most 0.05) at ss_low_rc; 6 values from 0.017562 to 0.044855
+row ota2_crossing_error, met on the schematic: 0.0476071 (at most 0.05) at ff_cold_high_supply; 6 values from 0.0044286 to 0.047607
 row sequencer_restart, met on the schematic: 1 (at least 1) at ss_cold_nominal_rc; 6 values from 1 to 1
 row sequencer_cosim_unknowns, met on the schematic: 0 (at most 0) at ss_cold_nominal_rc; 6 values from 0 to 0
 ```

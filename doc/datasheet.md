@@ -142,7 +142,7 @@ first integrator, so the loop shapes their noise, and an offset leaves the SNDR 
 ## Layout
 
 Only the first integrator is drawn (OTA, common-mode feedback, switches and the common-centroid
-array of Cs1 and Ci1 with its dummy ring). It measures 303.5 um by 323.1 um in the GDS that
+array of Cs1 and Ci1 with its dummy ring). It measures 321.5 um by 337.3 um in the GDS that
 layout/integ1.tcl draws, passes the kit's DRC and matches its schematic in LVS. The other blocks
 are simulated from their schematics with estimated wiring loads, so the macro's area is not yet
 known.

@@ -42,6 +42,13 @@ of the OTA's own transadmittance.
 input capacitance put its outputs at 1.96 V at ff_hot. A gain of 10 holds them at 0.9 V, and the
 benches print the copy's output common mode.
 
+**Loop bench settled below ground.** Once PRE tied the control node to OUTP through a switch,
+the ota1_loop and ota2_loop operating points at ss_cold settled with the outputs below ground.
+The benches tie CMC through 1 GH to a level computed from the outputs, and that level went
+negative, where the precharge switch (held off by PRE low) starts to conduct from its source side
+and joins CMC to OUTP. The tie now stops at ground (max(0, ...)), which a working loop never
+reaches.
+
 ## Supply rejection and offset benches
 
 **x1 sampled while it settled.** The first psrr fit took x1 at the rising CLK edge, where the
@@ -80,6 +87,15 @@ also left out the summer and the second integrator. It read the earlier deck's f
 first and switches its capacitors onto VCM and VCMI each clock; which of these paths carries the
 difference has not been traced. With the second integrator (held in reset) and the summer back
 in the deck, the same sample reads 74.9 dB by hand.
+
+**Co-simulation time reversal at PRE's release.** With the phases stopped through PRE, the
+release of PRE is the largest step of the run. At reltol 3e-3 the step that reached the
+sequencer's CLK event there was rejected after the co-simulated sequencer had already run to it,
+and ngspice stopped with "time reversal in Icarus Shim VPI". The psrr deck died so in 4 of 15
+runs over the three corners and five draws, and the dc deck at ss_cold at all three inputs, at
+the same 7.91 us. At 1e-3 no run did. The dc and psrr decks now run at 1e-3 through the wake-up,
+and their control block sets 3e-3 two clocks after READY for the measured window (the
+whole-modulator tolerance note gives the comparison).
 
 **Clock trunk beside a bottom plate.** With the flips gone, the extracted integrator still read
 only 50.7 to 51.6 dB at ff_hot, with a ripple term nearly equal in every mismatch sample. The
@@ -122,6 +138,19 @@ on the schematic. FOLDN and FOLDP coupled by 75 fF through adjacent buses, and e
 about 80 fF into the opposite input through the tsp and tsn tracks. Quiet nets now separate signal
 nets, the two sides of the array are split by the VSS track, and inner trunks stop where their net
 ends, which gives 27.8 MHz at tt.
+
+**Pairs unlike in the extraction.** In the first drawing the CMFB capacitors sat outside the
+dummy ring, so C2P had 30.6 fF of wiring in parallel against 23.2 fF on C2N, and C1PA coupled
+9.6 fF to C1NB with no mirror. Gate gp had 42.8 fF to VDD against 25.5 fF for gn, and INP shielded
+tsn while INN did not shield tsp. The four psrr samples at tt read 65.35 to 65.52 dB, nearly the
+same for every draw, which pointed at the drawing. The present drawing gives each pair a spine
+group shielded by VSS, mirrors the channel and track orders of the two halves and puts the CMFB
+capacitors in a row of their own inside the dummy ring. The unit test on the merged extraction
+(tests/test_integ1_pairs.py) holds each pair's capacitance to VDD, VSS, the other half and shared
+nets within 10 % or 2 fF of its mirror. The first drawing missed 24 of these comparisons and the
+present one none. With mismatch off at tt, the earlier psrr deck (second integrator in reset)
+read 65.8 dB on the first drawing and 88.3 dB on the present one in runs by hand, and the present
+whole-modulator deck reads 88.0 dB.
 
 ## Wake-up and references
 
