@@ -251,3 +251,79 @@ that now covers it; figures marked extracted come from the drawn first integrato
        PRE release, 34 mV high at tt, because the CMFB's C1 pumps charge into VCM while the
        output common mode runs open loop during the hold. That pump is older than this change,
        the common mode at READY still meets its row, and no fix has been made yet.
+
+Review of the drawn integrator
+------------------------------
+
+The drawn first integrator was read with the decks and logs of the CI run of 2571b0d. Two signed
+figures were measured in a state that the product is never in, one row could not catch the
+failure that it guards, the extraction had unlike pairs, and the precharge was made against a
+pumped VCM. Figures marked extracted come from the drawn first integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The psrr deck held the second integrator in reset with its x2 inputs on VCM and released
+       PRE 1.56 us and RST 2.34 us after PD, before the bias had settled and in the opposite
+       order to the sequencer's. Without the second integrator sample 1 at ss_cold read 67.1 dB,
+       held in reset 74.9 dB, and that path was not traced.
+     - serious
+     - The psrr deck is the whole modulator: both integrators run, the summer sees the real x2,
+       the sequencer is co-simulated on the rippled supply, and the decision is the sign of the
+       summer's output at each CMPCLK edge. The fit starts after READY (``fit_start_clocks``,
+       4.5 clocks). The 7.5 dB path is traced in the design failures, and the offsets of the
+       dc and psrr decks with mismatch off are reconciled in the whole-modulator tolerance note.
+     - Rows ``psrr``, ``psrr_floor`` and ``offset`` at every corner over 4 samples. @@R12
+   * - R13
+     - dc runs with mismatch off, so ``dc_mean`` held the systematic error alone and could not
+       fail on the untrimmed offset.
+     - serious
+     - The psrr deck prints the sinc2 mean of its own bitstream against its input as
+       ``mean_error``, under mismatch, at no extra simulation. ``make dc-mismatch`` runs the dc
+       bench with 4 samples at -0.5, 0 and +0.5 FS at tt and at ff_hot, where the offset row is
+       worst, with the real comparator.
+     - Row ``dc_mean_mismatch`` (at most 0.02 FS, samples = 4, every corner). @@R13
+   * - R14
+     - ``comparator_decision`` is timed on an ideal clock with a constant input, while the
+       summer's bottom plates open when PH1D falls, about 2.7 ns after CMPCLK at the 1.98 V,
+       -40 C crossing. A comparator needing 4 ns would have passed the row and failed there.
+     - moderate
+     - ``summer_kick`` drives an input that changes sign every clock, about 1 mV at the
+       comparator, through the real clock generator, summer and comparator, and prints the time
+       from CMPCLK's rise to the split of the latch nodes and its margin to the start of PH1D's
+       fall. It runs in ``make crossings`` as well.
+     - Rows ``comparator_deadline`` (margin at least 1 ns) and ``comparator_deadline_errors``
+       (no wrong decision) at every corner, schematic. @@R14 In ``make crossings`` the least margin is
+       1.474 ns at ff_cold_high_supply. The planted fault ``comparator_latch_load`` (40 fF on
+       each latch node) brings the margin to 0.95 ns at ff_hot, where ``comparator_decision``
+       still reads 3.09 ns against its 5 ns.
+   * - R15
+     - The extraction had side-to-side differences that were the same in every sample: the
+       CMFB capacitors outside the dummy ring, gp with 42.8 fF to VDD against 25.5 fF for gn, and
+       INP shielding tsn while INN did not shield tsp. The four tt samples read psrr 65.35 to
+       65.52 dB.
+     - moderate
+     - Each pair has a spine group shielded by VSS, the two halves mirror their channel and
+       track orders, and the CMFB capacitors sit in a row of their own inside the dummy ring.
+     - ``tests/test_integ1_pairs.py`` on the merged extraction holds each pair's capacitance to
+       VDD, VSS, the other half and shared nets within 10 % or 2 fF of its mirror (24 misses on
+       the first drawing, none now). integ1 ends in SIGNOFF PASS. @@R15
+   * - R16
+     - During the hold the outputs were shorted but their common mode ran open loop, and each
+       clock the CMFB's C1 carried charge into VCM, which stood 38, 16 and 43 mV high at PRE's
+       release (tt, ss_cold, ff_hot). C2 was precharged against that level.
+     - moderate
+     - The clock generator's power-down input is driven by PRE, so every phase stops through
+       the hold and nothing switches onto VCM. The CMFB precharges C1 to VCM and the reference
+       while PRE is high, and ties its control node to the shorted outputs, where the common-mode
+       loop settles it at the sinks' own control voltage (see the design failures).
+     - Rows ``precharge_vcm`` (VCM within 5 mV of 0.9 V at PRE's release) and
+       ``precharge_output_cm`` (output common mode within 30 mV one clock after it) at every
+       corner. @@R16

@@ -19,7 +19,7 @@ VIN_FS = 0.1
 
 # ripple and residual (FS a clock) of the psrr bench at tt, mismatch sample 1
 RIPPLE = 0.05
-BENCH_RESIDUAL = 9.8e-5
+BENCH_RESIDUAL = 7.2e-6
 
 
 def loop(clocks=CLOCKS, input_ripple_fs=1e-4, ripple_v=RIPPLE, ripple_hz=10e3, phase=0.7,

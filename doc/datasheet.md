@@ -96,8 +96,10 @@ the model's level sweep (`make sweep`, doc/model_sweep.md).
 PD is asynchronous. While it is high the clock is gated at the first gate of the clock
 generator and in the sequencer, every bias line is off, the IBIAS pin is pulled to VDD, the VCM
 string is opened at both ends, RST shorts each OTA's outputs together and ties its inputs to
-VCMI, and PRE holds the common-mode feedback capacitors at their steady-state charge. READY falls
-at once.
+VCMI, and PRE stops every clock phase and holds the common-mode feedback at its steady state: the
+feedback capacitors are precharged to VCM and the reference, and the common-mode control node
+sits on the shorted outputs, where the common-mode loop settles it at the control voltage that
+the OTA's current sinks need. READY falls at once.
 
 After PD falls, the sequencer counts rising CLK edges:
 
@@ -116,9 +118,9 @@ reset.
 ![Wake-up at tt on transistors, sequencer co-simulated: PD, PRE and READY above, the output
 common mode of both integrators and VCM below, over two power-down cycles](wakeup.png)
 
-During the hold the outputs are shorted and their common mode runs open loop toward the supply,
-as the plot shows, and VCM stands 16 to 43 mV high when PRE is released. Both are back within
-1.2 mV (VCM) and 7.9 mV (outputs) of 0.9 V at READY at every corner.
+Because nothing switches during the hold, VCM is within @@VCMPRE mV of 0.9 V when PRE is released,
+and one clock later the output common mode of both integrators is within @@CMPRE mV of 0.9 V at
+every corner. At READY they are within @@VCMREADY mV (VCM) and @@CMREADY mV (outputs).
 
 ## Noise
 

@@ -83,10 +83,23 @@ trapezoidal rule at 3e-3 in under half the time (see the whole-modulator toleran
 **Second integrator left out of the supply-rejection deck.** The first deck without the latch
 also left out the summer and the second integrator. It read the earlier deck's figures within
 0.11 dB at tt, but in a CI run sample 1 at ss_cold read 67.1 dB, where the earlier deck read
-75.6 dB in a run by hand. The second integrator shares VCM, VCMI and the bias block with the
-first and switches its capacitors onto VCM and VCMI each clock; which of these paths carries the
-difference has not been traced. With the second integrator (held in reset) and the summer back
-in the deck, the same sample reads 74.9 dB by hand.
+75.6 dB in a run by hand. With the second integrator (held in reset) and the summer back in the
+deck, the same sample read 74.9 dB by hand.
+
+**Start-up settling in the supply-rejection window.** The 7.5 dB between those two decks was
+traced in hand copies of the deck of bb1bc9f at ss_cold, sample 1, each with one shared node
+driven by the other deck's saved waveform. The fit then began 14 clocks after the release, while
+both integrators' outputs were still coming down from the supply rail, where they sat through
+reset and precharge. That common-mode transient reached the increments of x1 through VCMI, and the
+one-period sine fit read part of it as ripple. The second integrator in reset hangs Ci2 and the
+Cs2 top plates on VCMI and changed the transient. With VCMI driven by the other deck's waveform
+the figures swapped (73.9 dB without the second integrator, 67.5 dB with it), while VCM driven so
+left 67.4 dB, and the bias lines carried the same ripple in both decks to 5 uV. With the window
+started at clock 48, the same sample read 84.9 dB without the second integrator and 76.1 dB with
+it. In steady state the Cs2 switching puts about 150 uV of 10 kHz component onto VCMI where the
+first integrator's plates open, 1 % of VCMI's own ripple. The present deck runs the whole
+modulator from the sequencer's counts, with C2 precharged and the outputs within about 11 mV of
+0.9 V after PRE's release, and its fit starts after READY.
 
 **Co-simulation time reversal at PRE's release.** With the phases stopped through PRE, the
 release of PRE is the largest step of the run. At reltol 3e-3 the step that reached the

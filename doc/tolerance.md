@@ -1,7 +1,8 @@
 # Whole-modulator tolerance
 
-The whole-modulator decks (dc, wakeup) run at a reltol of 3e-3, set once in the macro pin include,
-because at ngspice's default a dc run would not fit the CI budget. We checked that this tolerance
+The whole-modulator decks (dc, psrr) run at a reltol of 3e-3, set once in the macro pin include,
+because at ngspice's default a dc run would not fit the CI budget. They run the wake-up itself at
+1e-3 and the wakeup deck runs at 1e-3 throughout (see the last two sections). We checked that this tolerance
 moves neither the bitstream's mean nor the first integrator's gain and offset by an amount that
 matters. `make reltol-check` repeats the dc bench at reltol 1e-4 from the very decks that the
 sign-off command writes at 3e-3, at tt and ss_cold on -0.5 and +0.5 FS, and compares them
@@ -228,3 +229,51 @@ at tt saved 31 % in one run and 12 % in the other).
 
 Under that load a run takes about 1.7 times as long as on a quiet machine: the dc run at tt on
 +0.5 FS took 330 s on KLU with one other run beside it.
+
+## Wake-up at 1e-3, measured window at 3e-3
+
+With the phases stopped through PRE, PRE's release is the largest step of a run. At 3e-3 the dc
+deck at ss_cold died there at every input with a time reversal in the co-simulated sequencer, and
+the psrr deck in 4 of 15 runs (see the design failures). The dc and psrr decks therefore run at
+1e-3 until two clocks after READY (32 clocks after PD falls). There the control block stops the
+run, sets 3e-3 and resumes, so the window that is measured runs at the tolerance of the checks
+above. A small deck showed that a tolerance set this way takes effect at the resume (444 time
+points after the stop at the first tolerance, 106 at the looser one).
+
+The psrr deck at tt was run by `signoff sim` both ways, at 1e-3 throughout (deck of 16bc695) and
+switched after READY (deck of 0d2dd53), mismatch samples 1 and 2 on the extracted first
+integrator:
+
+| Sample | psrr_db, 1e-3 | psrr_db, switched | floor_db, 1e-3 | floor_db, switched | offset (FS), 1e-3 | offset (FS), switched | sinc2 mean minus input (FS), both |
+|---|---|---|---|---|---|---|---|
+| 1 | 87.99 | 84.34 | 99.94 | 94.96 | -2.2781e-3 | -2.2710e-3 | -2.1318e-3 |
+| 2 | 91.33 | 91.61 | 99.04 | 93.59 | 4.8336e-3 | 4.8438e-3 | 5.0145e-3 |
+
+The sinc2 mean is the same to the last digit and the offset moves by 1.0e-5 FS at most. The looser
+window raises the simulator's own noise in the increments, so the floor drops by 5 to 5.5 dB and
+sample 1, which lies 12 dB under its floor, reads 3.7 dB less. Both stay more than 30 dB above
+their limits (50 and 60 dB). The switched run wrote 36 % fewer time points.
+
+## Offsets of the dc and psrr decks with mismatch off
+
+The psrr fit has one gain for the input and the reference, dx1 = g (u - v) + d. With the input at
+a single level, any difference between the gain of the input and that of the reference lands in
+d. Fitted one input at a time, the dc runs give +9.9e-4 FS at +0.5 FS, -9.7e-4 at -0.5 and 1.1e-5
+at 0 (tt), that is, the input's gain stands about 0.2 % above the reference's. At the psrr deck's
+0.1 FS this is 2e-4 FS, which is what its fit reads with mismatch off. Half the ripple (25 mV) gave
+2.09e-4 FS against 2.00e-4, so the ripple plays no part. The dc deck's own fit over all three
+inputs cancels the gain term:
+
+| Corner | dc fit, three inputs (FS) | dc, one-input fits at -0.5 / 0 / +0.5 (FS) | psrr offset_fs at 0.1 FS (FS) | sinc2 mean minus input, dc at 0 FS / psrr at 0.1 FS |
+|---|---|---|---|---|
+| tt | 9.5e-6 | -9.7e-4 / 1.1e-5 / 9.9e-4 | 2.00e-4 | -3.6e-4 / 2.9e-4 |
+| ss_cold | 3.8e-6 | -8.6e-4 / 1.7e-6 / 8.7e-4 | 1.92e-4 | 1.2e-4 / 4.1e-4 |
+
+The runs are `signoff sim` runs on the extracted first integrator with mismatch off: psrr at tt and
+ss_cold on the deck of 16bc695 (`--samples 0`), psrr at tt with 25 mV of ripple on the same deck,
+dc at tt on the deck of 16bc695 (3e-3 throughout) and dc at ss_cold on the deck of 0d2dd53. The
+fits were made on their wave files with the fit of `dsm_measure.tolerance`. The dc fit of 0.0027 FS
+at tt and 0.0013 FS at ss_cold in the recorded run on the extracted first integrator above came
+from the first drawing, whose pairs were unlike (see the design failures). On the mirrored
+drawing it reads a few 1e-6 FS, so the offset of the offset row is the mismatch's.
+
