@@ -280,7 +280,12 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        summer's output at each CMPCLK edge. The fit starts after READY (``fit_start_clocks``,
        4.5 clocks). The 7.5 dB path is traced in the design failures, and the offsets of the
        dc and psrr decks with mismatch off are reconciled in the whole-modulator tolerance note.
-     - Rows ``psrr``, ``psrr_floor`` and ``offset`` at every corner over 4 samples. @@R12
+     - Rows ``psrr``, ``psrr_floor`` and ``offset`` at every corner over 4 samples. In the CI run of 945029f (extracted) the
+       worst of the samples read 84.3, 72.2 and 85.5 dB at tt, ss_cold and ff_hot, the floor
+       93.1, 83.6 and 89.3 dB, and the offset 0.0048, 0.0048 and 0.0049 FS. With mismatch off
+       (``signoff sim`` with ``--samples 0``) the deck reads 88.0 dB at tt and 73.5 dB at ss_cold,
+       with offsets of 2.0e-4 and 1.9e-4 FS beside the dc fit's 9.5e-6 and 3.8e-6 FS; the
+       difference is the input's gain against the reference's at the deck's single input.
    * - R13
      - dc runs with mismatch off, so ``dc_mean`` held the systematic error alone and could not
        fail on the untrimmed offset.
@@ -289,7 +294,10 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        ``mean_error``, under mismatch, at no extra simulation. ``make dc-mismatch`` runs the dc
        bench with 4 samples at -0.5, 0 and +0.5 FS at tt and at ff_hot, where the offset row is
        worst, with the real comparator.
-     - Row ``dc_mean_mismatch`` (at most 0.02 FS, samples = 4, every corner). @@R13
+     - Row ``dc_mean_mismatch`` (at most 0.02 FS, samples = 4, every corner). In the CI run (extracted) 0.0050, 0.0050
+       and 0.0049 FS at tt, ss_cold and ff_hot. The recorded run of ``make dc-mismatch``
+       (extracted) reads at most 0.0058 FS, at ff_hot on +0.5 FS. The README says beside
+       ``dc_mean`` that CI runs it with mismatch off.
    * - R14
      - ``comparator_decision`` is timed on an ideal clock with a constant input, while the
        summer's bottom plates open when PH1D falls, about 2.7 ns after CMPCLK at the 1.98 V,
@@ -300,7 +308,8 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        from CMPCLK's rise to the split of the latch nodes and its margin to the start of PH1D's
        fall. It runs in ``make crossings`` as well.
      - Rows ``comparator_deadline`` (margin at least 1 ns) and ``comparator_deadline_errors``
-       (no wrong decision) at every corner, schematic. @@R14 In ``make crossings`` the least margin is
+       (no wrong decision) at every corner, schematic. In the CI run 2.07, 3.21 and 1.74 ns at
+       tt, ss_cold and ff_hot, with no wrong decision. In ``make crossings`` the least margin is
        1.474 ns at ff_cold_high_supply. The planted fault ``comparator_latch_load`` (40 fF on
        each latch node) brings the margin to 0.95 ns at ff_hot, where ``comparator_decision``
        still reads 3.09 ns against its 5 ns.
@@ -314,7 +323,8 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        track orders, and the CMFB capacitors sit in a row of their own inside the dummy ring.
      - ``tests/test_integ1_pairs.py`` on the merged extraction holds each pair's capacitance to
        VDD, VSS, the other half and shared nets within 10 % or 2 fF of its mirror (24 misses on
-       the first drawing, none now). integ1 ends in SIGNOFF PASS. @@R15
+       the first drawing, none now). integ1 ends in SIGNOFF PASS. In the CI run the pairs test passed, integ1
+       ended in SIGNOFF PASS and ``ota1_ugf`` read 26.7, 30.4 and 25.1 MHz (extracted).
    * - R16
      - During the hold the outputs were shorted but their common mode ran open loop, and each
        clock the CMFB's C1 carried charge into VCM, which stood 38, 16 and 43 mV high at PRE's
@@ -326,4 +336,6 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        loop settles it at the sinks' own control voltage (see the design failures).
      - Rows ``precharge_vcm`` (VCM within 5 mV of 0.9 V at PRE's release) and
        ``precharge_output_cm`` (output common mode within 30 mV one clock after it) at every
-       corner. @@R16
+       corner. In the CI run (extracted) VCM stood 1.60,
+       1.09 and 1.89 mV from 0.9 V at PRE's release and the output common mode 8.6, 6.4 and
+       10.9 mV one clock after it, at tt, ss_cold and ff_hot, and 6.0, 4.2 and 4.3 mV at READY.

@@ -43,7 +43,7 @@ the reference, VREFP - VREFN = 0.5 V differential peak.
 
 ## Electrical characteristics
 
-Figures come from the whole sign-off run that CI made on a clean clone of 92e8ead (the CI run),
+Figures come from the whole sign-off run that CI made on a clean clone of 945029f (the CI run),
 at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Min and max are the extremes over
 the corners (and over four fixed-seed mismatch samples where a row says so), typ is tt. The view
@@ -52,26 +52,27 @@ block runs, transistors with the drawn and extracted first integrator, or the sc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS tone at 2.62 kHz, 10 kHz band, 65536 clocks | 81.7 | 82.2 | 82.6 | dB | model |
-| Peak SNDR | 10 kHz band, levels from -80 to 0 dBFS | 82.4 | 82.4 | 83.1 | dB | model, `make sweep` |
+| SNDR | -6 dBFS tone at 2.62 kHz, 10 kHz band, 65536 clocks | 81.7 | 82.1 | 82.1 | dB | model |
+| Peak SNDR | 10 kHz band, levels from -80 to 0 dBFS | 82.4 | 82.4 | 83.1 | dB | model, `make sweep` of 8100dc2 |
 | Input level where the loop overloads | SNDR more than 6 dB under the best below it | | -1 | | dBFS | model, `make sweep` |
-| Sinc2 mean minus DC input | -0.5, 0 and +0.5 FS, mismatch off | | 0.0011 | 0.0011 | FS | extracted |
-| Input-referred offset | 4 mismatch samples | 0.0012 | 0.0049 | 0.0049 | FS | extracted |
-| Model minus transistors, sinc2 mean | -0.5 and +0.5 FS | 0.0007 | 0.0012 | 0.0012 | FS | model and extracted |
-| Supply rejection of integrator 1 | 10 kHz, 50 mV ripple, 4 mismatch samples | 65.3 | 65.3 | 78.2 | dB | extracted |
-| OTA1 unity-gain frequency | with its integrator load | 26.4 | 28.0 | 31.7 | MHz | extracted |
-| OTA1 phase margin, differential and common mode | integration phase | 85.4 | 87.8 | 99.3 | deg | extracted |
+| Sinc2 mean minus DC input | -0.5, 0 and +0.5 FS, mismatch off | | 0.0012 | 0.0016 | FS | extracted |
+| Sinc2 mean minus input under mismatch | 0.1 FS with 50 mV of supply ripple, 4 mismatch samples | 0.0014 | 0.0050 | 0.0050 | FS | extracted |
+| Input-referred offset | 4 mismatch samples | 0.0013 | 0.0048 | 0.0049 | FS | extracted |
+| Model minus transistors, sinc2 mean | -0.5 and +0.5 FS | 0.0008 | 0.0013 | 0.0017 | FS | model and extracted |
+| Supply rejection of integrator 1 | 10 kHz, 50 mV ripple, whole modulator, 4 mismatch samples | 72.2 | 84.3 | 91.6 | dB | extracted |
+| OTA1 unity-gain frequency | with its integrator load | 25.1 | 26.7 | 30.4 | MHz | extracted |
+| OTA1 phase margin, differential and common mode | integration phase | 84.3 | 86.5 | 98.8 | deg | extracted |
 | OTA2 phase margin, differential and common mode | integration phase | 68.0 | 72.4 | 92.2 | deg | schematic |
-| OTA1 DC gain | integration phase | 1906 | 2682 | 3083 | V/V | extracted, model bench |
-| OTA1 slew rate | largest charge transfer | 8.5 | 9.5 | 10.5 | V/us | extracted, model bench |
+| OTA1 DC gain | integration phase | 1905 | 2681 | 3081 | V/V | extracted, model bench |
+| OTA1 slew rate | largest charge transfer | 8.1 | 9.0 | 10.0 | V/us | extracted, model bench |
 | OTA1 differential output swing | gain down to a tenth | 0.78 | 0.88 | 0.92 | V | schematic, model bench |
 | Comparator offset | 4 mismatch samples | 1.0 | 4.6 | 5.8 | mV | schematic |
 | Comparator decision time | 1 mV input | 2.5 | 3.1 | 4.3 | ns | schematic |
-| Active power | 2.56 MHz, sequencer cells included | 314.7 | 363.1 | 412.7 | uW | extracted |
-| Supply current in power-down | sequencer cells included | 0.041 | 0.041 | 0.220 | uA | extracted |
-| Current from VREFP in power-down | | | 1.7e-6 | 1.8e-4 | uA | extracted |
+| Active power | 2.56 MHz, sequencer cells included | 314.4 | 362.7 | 411.8 | uW | extracted |
+| Supply current in power-down | sequencer cells included | 0.040 | 0.040 | 0.222 | uA | extracted |
+| Current from VREFP in power-down | | | 5.0e-7 | 8.4e-5 | uA | extracted |
 | Wake-up time, PD release to READY | release just after a CLK edge | 11.72 | 11.72 | 11.72 | us | extracted, sequencer co-simulated |
-| Output common mode at READY, from 0.9 V | | 5.9 | 6.2 | 7.9 | mV | extracted |
+| Output common mode at READY, from 0.9 V | | 4.2 | 6.0 | 6.0 | mV | extracted |
 
 The specification holds active power to 500 uW at 1.8 V and 27 C, which the typical column
 shows. The supply currents count the macro, the sequencer's routed cells and the output branch
@@ -79,8 +80,10 @@ of the PMOS mirror that feeds IBIAS on the benches. The VCM string draws about 5
 VREFN while the macro is active.
 
 The offset row comes from the supply-rejection bench, whose fit gives the modulator's
-input-referred offset for each mismatch sample (seeds 1 to 4); the sinc2 mean row runs with
-mismatch off and so shows the systematic error alone.
+input-referred offset for each mismatch sample (seeds 1 to 4). The first sinc2 mean row runs
+with mismatch off and so shows the systematic error alone, and the second is the same bench's
+bitstream mean against its input under mismatch. `make dc-mismatch` put the dc bench itself under
+the four samples at tt and ff_hot and read at most 0.0058 FS (doc/dc_mismatch.md).
 
 The plots are drawn by tools/datasheet_plots.py (`make plots`) from the CI run's folders and from
 the model's level sweep (`make sweep`, doc/model_sweep.md).
@@ -118,9 +121,12 @@ reset.
 ![Wake-up at tt on transistors, sequencer co-simulated: PD, PRE and READY above, the output
 common mode of both integrators and VCM below, over two power-down cycles](wakeup.png)
 
-Because nothing switches during the hold, VCM is within @@VCMPRE mV of 0.9 V when PRE is released,
-and one clock later the output common mode of both integrators is within @@CMPRE mV of 0.9 V at
-every corner. At READY they are within @@VCMREADY mV (VCM) and @@CMREADY mV (outputs).
+During the hold the shorted outputs sit where the common-mode loop holds the control node, below
+0.9 V in the plot, and C2 holds their distance from VCM, so they come to 0.9 V as soon as PRE is
+released. Because nothing switches during the hold, VCM is within 1.9 mV of 0.9 V when PRE is
+released, and one clock later the output common mode of both integrators is within 10.9 mV of
+0.9 V at every corner. At READY they are within 1.1 mV (VCM) and 6.0 mV (outputs). The figures
+come from the CI run of 945029f with the extracted first integrator.
 
 ## Noise
 

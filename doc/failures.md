@@ -110,6 +110,15 @@ the same 7.91 us. At 1e-3 no run did. The dc and psrr decks now run at 1e-3 thro
 and their control block sets 3e-3 two clocks after READY for the measured window (the
 whole-modulator tolerance note gives the comparison).
 
+**Offset out of reach of dc_mean.** The dc rows run with mismatch off, where the mirrored circuit
+is symmetric by construction, so dc_mean read the systematic error of the bitstream mean alone
+(at most 0.0016 FS) and could not fail on an untrimmed offset. The psrr bench now runs the whole
+modulator under four mismatch samples and prints its sinc2 mean against its input (row
+dc_mean_mismatch, at most 0.00501 FS at tt in its signoff sim run on the present deck). The recorded
+run of `make dc-mismatch` (doc/dc_mismatch.md) puts the dc bench itself under the same four samples
+at -0.5, 0 and +0.5 FS, at tt and at ff_hot, and reads at most 0.0058 FS (ff_hot, +0.5 FS,
+sample 2) against the 0.02 FS of dc_mean, on the extracted first integrator.
+
 **Clock trunk beside a bottom plate.** With the flips gone, the extracted integrator still read
 only 50.7 to 51.6 dB at ff_hot, with a ripple term nearly equal in every mismatch sample. The
 spine of the layout placed the bsn trunk next to PH1, which coupled 16.9 fF into bsn against

@@ -254,6 +254,20 @@ window raises the simulator's own noise in the increments, so the floor drops by
 sample 1, which lies 12 dB under its floor, reads 3.7 dB less. Both stay more than 30 dB above
 their limits (50 and 60 dB). The switched run wrote 36 % fewer time points.
 
+The dc deck at tt was compared the same way, at 3e-3 throughout (`signoff sim` on the deck of
+16bc695) against the switched deck of the CI run of 945029f, mismatch off:
+
+| Input (FS) | Sinc2 mean minus input, 3e-3 | Sinc2 mean minus input, switched |
+|---|---|---|
+| -0.5 | -8.5e-4 | -1.09e-3 |
+| 0 | -3.6e-4 | 0 |
+| +0.5 | 8.5e-4 | 1.21e-3 |
+
+The means move by two or three steps of 1.21e-4 FS, inside the spread of one window (see the KLU
+section), and the fit over the three inputs reads a gain of 0.507134 against 0.507132 and an
+offset of 9.5e-6 against 1.04e-5 FS. At ss_cold the deck could not be compared, because at 3e-3
+throughout it died at PRE's release.
+
 ## Offsets of the dc and psrr decks with mismatch off
 
 The psrr fit has one gain for the input and the reference, dx1 = g (u - v) + d. With the input at
