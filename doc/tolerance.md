@@ -291,3 +291,23 @@ at tt and 0.0013 FS at ss_cold in the recorded run on the extracted first integr
 from the first drawing, whose pairs were unlike (see the design failures). On the mirrored
 drawing it reads a few 1e-6 FS, so the offset of the offset row is the mismatch's.
 
+
+## Towards the CI budget
+
+The CI run of 945029f took 273 CPU minutes, over the 200 that CI may take. Two levers were tried
+by hand on copies of that run's own decks at tt, run with ngspice under /usr/bin/time four at a
+time (each pair side by side) on the otherwise idle 8-core machine. Neither is in the decks yet,
+because CI has not been run with it.
+
+| Deck | Change | CPU seconds, as written | CPU seconds, changed | Figures, as written | Figures, changed |
+|---|---|---|---|---|---|
+| wakeup | 3e-3 from two clocks after each PRE release to the clock before the second PD | 900 | 628 | cells_ready_error 0.146 ns, cm_error 6.04 mV, cm_after_pre 8.63 mV, active 362.68 uW | 0.007 ns, 2.31 mV, 9.14 mV, 362.79 uW |
+| dc, +0.5 FS | 40 ns step limit in place of 10 ns | 415 | 399 | sinc2 mean 0.501211 | 0.500727 |
+
+The wakeup deck keeps 1e-3 where the phases are stopped, which is where the routed cells counted
+wrong, and the cells' READY stays within 0.01 ns of the co-simulated one. It saves 30 % of the
+deck, about 15 CPU minutes of CI, while the common mode at READY moves by 3.7 mV, as an event on
+a switching step does (see the KLU section). The longer step limit saves 4 % and moves the sinc2
+mean by four steps, so it is not worth keeping. Together with the machine's speed on the day (the
+dc deck of e42e372 took 423 s against 300 to 339 s in its own CI run), the first lever would bring
+the run to about 258 CPU minutes, still over the budget.
