@@ -4,6 +4,8 @@ import csv
 import sys
 from pathlib import Path
 
+from signoff_rows import print_rows
+
 CORNERS = {
     "ss_cold_nominal_rc": "ss, 1.62 V, -40 C, res and cap typical",
     "ff_hot_low_supply": "ff, 1.62 V, 105 C, res and cap low",
@@ -22,7 +24,6 @@ def main(spec, log, status):
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0].split(",")[0]
             values.setdefault(record["row"], {}).setdefault(corner, []).append(record["value"])
-    row_lines = [line for line in Path(log).read_text().splitlines() if line.startswith("row ")]
 
     print("# Crossings")
     print()
@@ -50,12 +51,7 @@ def main(spec, log, status):
         cells = [", ".join(by_corner.get(name, ["not run"])) for name in CORNERS]
         print(f"| {row} | " + " | ".join(cells) + " |")
     print()
-    print("## Rows as the sign-off command printed them")
-    print()
-    print("```")
-    for line in row_lines:
-        print(line)
-    print("```")
+    print_rows(log)
 
 
 if __name__ == "__main__":

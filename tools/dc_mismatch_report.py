@@ -4,6 +4,8 @@ import csv
 import sys
 from pathlib import Path
 
+from signoff_rows import print_rows
+
 ROW = "dc_mean_samples"
 
 
@@ -13,7 +15,6 @@ def main(spec, log, status):
         records = [record for record in csv.DictReader(handle) if record["row"] == ROW]
     if not records:
         raise SystemExit(f"{spec / 'values.csv'}: no figures of {ROW}")
-    row_lines = [line for line in Path(log).read_text().splitlines() if line.startswith("row ")]
 
     print("# Bitstream mean under mismatch")
     print()
@@ -30,12 +31,7 @@ def main(spec, log, status):
     for record in records:
         print(f"| {record['where']} | {record['value']} |")
     print()
-    print("## Rows as the sign-off command printed them")
-    print()
-    print("```")
-    for line in row_lines:
-        print(line)
-    print("```")
+    print_rows(log)
 
 
 if __name__ == "__main__":
