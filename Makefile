@@ -106,7 +106,7 @@ review-wakeup: all
 crossings: all
 	bash tools/crossings.sh
 
-# the dc bench with four mismatch samples at tt and ss_cold, written to doc/dc_mismatch.md (outside CI)
+# the dc bench with four mismatch samples at tt and ff_hot, written to doc/dc_mismatch.md (outside CI)
 dc-mismatch: all
 	bash tools/dc_mismatch.sh
 
