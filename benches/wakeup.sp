@@ -25,8 +25,14 @@
 
 * The routed sequencer cells count wrong at the modulator's 3e-3: in a run with the phases stopped
 * through PRE, their READY never rose within 30 clocks. At 1e-3 they match the co-simulated READY to
-* 0.2 ns for half again the CPU time (a 2 ns step limit instead left them two clocks early).
+* 0.2 ns for half again the CPU time (a 2 ns step limit instead left them two clocks early). So only
+* each wake-up, from the clock before PD falls to 20 clocks after its release, runs at 1e-3, which
+* took 30 % off the deck at tt and moved cm_error_mv from 6.0 to 2.3 mV, an event on a switching
+* step near READY (Whole-modulator tolerance, towards the CI budget).
 .options reltol=1e-3
+.csparam tloose1={trelease1 + 20*tclk}
+.csparam ttight2={tpd2 - tclk}
+.csparam tloose2={trelease2 + 20*tclk}
 
 * supply ramps with power-down held high
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
@@ -53,7 +59,19 @@ cload_ready ready 0 10f
 .save v(xdut.xloop.xint1.gp) v(xdut.xloop.xint1.gn) v(xdut.xloop.xint2.gp) v(xdut.xloop.xint2.gn) v(xdut.xloop.vcmi)
 
 .control
+stop when time > $&tloose1
 run
+option reltol=3e-3
+delete all
+stop when time > $&ttight2
+resume
+option reltol=1e-3
+delete all
+stop when time > $&tloose2
+resume
+option reltol=3e-3
+delete all
+resume
 let isupply = -i(vsupply)
 let ireference = -i(vrefp_src)
 let cm1 = (v(xdut.xloop.x1p) + v(xdut.xloop.x1n))/2

@@ -15,8 +15,10 @@ READY_AFTER_EDGE = 10
 CLOCKS = 290
 
 
-def bench_waves(bits, vdd=VDD, ready_edge=READY_AFTER_EDGE):
-    """CLK, DOUT and READY as a modulator bench would write them; bits[k] is DOUT across rising edge k."""
+def bench_waves(bits, vdd=VDD, ready_edge=READY_AFTER_EDGE, summer=None):
+    """CLK, DOUT and READY as a modulator bench would write them; bits[k] is DOUT across rising edge k.
+    The comparator decides bit k at a CMPCLK rise 2 ns after CLK's fall in the clock before, on a
+    summer output of summer[k] (5 mV of the bit's sign unless given); D follows 3 ns later."""
     edges = 50e-9 + PERIOD * np.arange(len(bits))
     clk_t, clk_v = [0.0], [0.0]
     for edge in edges:
@@ -31,12 +33,27 @@ def bench_waves(bits, vdd=VDD, ready_edge=READY_AFTER_EDGE):
     ready_t = [0.0, ready_time - EDGE / 2, ready_time + EDGE / 2]
     ready_v = [0.0, 0.0, vdd]
 
-    t = np.unique(np.concatenate((clk_t, dout_t, ready_t, [edges[-1] + PERIOD])))
+    if summer is None:
+        summer = np.where(np.asarray(bits) > 0, 5e-3, -5e-3)
+    cmp_t, cmp_v, d_t, d_v, sum_t, sum_v = [0.0], [vdd], [0.0], [bits[0] * vdd], [0.0], [0.0]
+    for k in range(1, len(bits)):
+        rise = edges[k - 1] + PERIOD / 2 + 2e-9
+        cmp_t += [rise - PERIOD / 2, rise - PERIOD / 2 + EDGE, rise - EDGE / 2, rise + EDGE / 2]
+        cmp_v += [vdd, 0.0, 0.0, vdd]
+        sum_t += [rise - 20e-9, rise - 19e-9, rise + 5e-9, rise + 6e-9]
+        sum_v += [0.0, summer[k], summer[k], 0.0]
+        d_t += [rise + 3e-9 - EDGE / 2, rise + 3e-9 + EDGE / 2]
+        d_v += [bits[k - 1] * vdd, bits[k] * vdd]
+
+    t = np.unique(np.concatenate((clk_t, dout_t, ready_t, cmp_t, d_t, sum_t, [edges[-1] + PERIOD])))
     return {
         "time": t,
         "v(clk)": np.interp(t, clk_t, clk_v),
         "v(dout)": np.interp(t, dout_t, dout_v),
         "v(ready)": np.interp(t, ready_t, ready_v),
+        "sum": np.interp(t, sum_t, sum_v),
+        "v(xdut.cmpclk)": np.interp(t, cmp_t, cmp_v),
+        "v(xdut.d)": np.interp(t, d_t, d_v),
     }
 
 
@@ -77,6 +94,36 @@ def test_stuck_low_output_fails_the_limit():
     assert figures["mean_error"] == pytest.approx(1.5)
 
 
+def test_decisions_against_the_summer(random_bits):
+    figures = dc.measure(bench_waves(random_bits), VDD, 0.5)
+    assert figures["wrong_decisions"] == 0
+    assert figures["decisions_under_1mv"] == 0
+
+    # inside the sinc2 window: one decision against a 2 mV output, one against 0.5 mV
+    summer = np.where(random_bits > 0, 5e-3, -5e-3)
+    first = READY_AFTER_EDGE + 5
+    summer[first + 10] = -2e-3 if random_bits[first + 10] else 2e-3
+    summer[first + 20] = -0.5e-3 if random_bits[first + 20] else 0.5e-3
+    # outside it: the decision behind the edge before the window
+    summer[first - 1] = -summer[first - 1]
+    figures = dc.measure(bench_waves(random_bits, summer=summer), VDD, 0.5)
+    assert figures["wrong_decisions"] == 1
+    assert figures["decisions_under_1mv"] == 1
+
+    # a comparator that always answers one way is caught on every bit of the other sign
+    stuck = np.ones(CLOCKS, int)
+    waves = bench_waves(stuck, summer=np.where(random_bits > 0, 5e-3, -5e-3))
+    window = random_bits[first:first + 256]
+    assert dc.measure(waves, VDD, 0.5)["wrong_decisions"] == int(np.sum(window == 0))
+
+
+def test_decisions_need_cmpclk(random_bits):
+    waves = bench_waves(random_bits)
+    del waves["v(xdut.cmpclk)"]
+    with pytest.raises(MeasureError, match="no column v\\(xdut.cmpclk\\)"):
+        dc.measure(waves, VDD, 0.5)
+
+
 def test_threshold_follows_vdd(random_bits):
     waves = bench_waves(random_bits, vdd=0.8)
     assert dc.measure(waves, 0.8, 0.5)["sinc2_mean"] == pytest.approx(expected_mean(random_bits)[0])
@@ -109,7 +156,8 @@ def test_command_prints_figures(random_bits, tmp_path):
     result = run_command(tmp_path, SIGNOFF_VIN_FS="0.5", SIGNOFF_VDD="1.8")
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(lines) == {"sinc2_mean", "mean_error", "signed_error", "ones"}
+    assert set(lines) == {"sinc2_mean", "mean_error", "signed_error", "ones", "wrong_decisions",
+                          "decisions_under_1mv"}
     assert float(lines["sinc2_mean"]) == pytest.approx(expected_mean(random_bits)[0], abs=1e-6)
 
 

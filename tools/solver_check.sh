@@ -2,6 +2,7 @@
 # Reruns the whole-modulator decks with one solver setting changed, from copies of the decks that
 # the sign-off command writes, and compares the figures of the two (dsm_measure.tolerance).
 #   reltol  dc at tt and ss_cold on -0.5 and +0.5 FS, the deck as written against reltol 1e-4
+#           and trtol 1 throughout
 #   klu     dc at every corner on -0.5 and +0.5 FS, psrr sample 1 at tt and ss_cold and wakeup at
 #           every corner, each deck as written against a copy on the other solver (KLU or
 #           Sparse 1.3), both run side by side under /usr/bin/time so that their CPU seconds compare
@@ -67,11 +68,14 @@ change_deck() {
     local run=$1/run.sp
     case $mode in
     reltol)
-        # every tolerance of the deck, the wake-up's and the one its control block sets after READY
+        # every tolerance of the deck, the wake-up's and those its control block sets after READY,
+        # and ngspice's trtol of 1 for a deck with XSPICE devices where the control block loosens it
         sed -i -e 's/^\.options reltol=[0-9.e-]*$/.options reltol=1e-4/' \
-            -e 's/^option reltol=[0-9.e-]*$/option reltol=1e-4/' "$run"
+            -e 's/^\( *\)option reltol=[0-9.e-]*$/\1option reltol=1e-4/' \
+            -e 's/^\( *\)set xtrtol=[0-9]*$/\1set xtrtol=1/' "$run"
         grep -q '^\.options reltol=1e-4$' "$run"
-        ! grep -q '^\.*options* reltol=[0-9.]*e-3$' "$run" ;;
+        ! grep -q '^ *\.*options* reltol=[0-9.]*e-3$' "$run"
+        ! grep -q '^ *set xtrtol=[02-9]' "$run" ;;
     klu)
         if grep -q '^\.options klu$' "$run"; then
             sed -i '/^\.options klu$/d' "$run"

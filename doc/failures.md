@@ -280,5 +280,20 @@ output, at inputs of up to 27 mV (0.7 FS of u + k1 x1 + k2 x2), so the transisto
 from the model's at the first decision after RST's release. A copy of the same deck at reltol 1e-4,
 run for 60 clocks, made no wrong decision and matches the model. The sinc2 means are not moved much
 (0.50109 at 3e-3 against the model's 0.49988), but the bitstreams of the 3e-3 decks are not the
-circuit's decision for decision. This is not mended here, because the dc deck's tolerance is set
-for the whole-modulator runs (see the whole-modulator tolerance note).
+circuit's decision for decision. Counted over the whole window in a copy of the CI run's deck of
+945029f that also wrote the summer's output, CMPCLK and D, 55 of the 266 decisions after READY went
+the wrong way, at up to 65 mV. Cause: the trapezoidal rule on a step several times the latch's
+regeneration time turns the growing difference over, and at 3e-3 the step control, which sees
+the large common-mode fall of both latch nodes, allows such steps. Fix: from two clocks after
+READY the dc deck runs each clock loose (3e-3, trtol 7), and a window from 1 to 14 ns after CLK's
+fall, which holds each decision, at 1e-3 and trtol 1; no decision in the window goes wrong at any
+corner in the runs by hand, and the row dc_decisions now counts them in every dc run (whole-modulator
+tolerance note, comparator decisions and trtol). A window closing 9 ns after the fall still let D turn
+over about 15 ns after it in 3 of 266 decisions at ss_cold, 0.5 FS.
+
+**Loose trtol in the psrr and wakeup decks.** ngspice lowers trtol from 7 to 1 in a deck with XSPICE
+devices, which doubles the time points of the whole-modulator decks. Set back to 7 over the psrr
+deck's fit window (tt, sample 1), the fit's floor fell from 95.0 to 54.6 dB and the fitted
+rejection from 84.3 to 67.3 dB, since the increments of x1 carry the step control's error;
+trtol 2 and 3 gave floors of 76.6 and 77.1 dB. Between the wakeup deck's two wake-ups, trtol 7
+left the routed sequencer cells' READY low after the second release. Both decks keep trtol 1.

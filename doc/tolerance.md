@@ -2,7 +2,8 @@
 
 The whole-modulator decks (dc, psrr) run at a reltol of 3e-3, set once in the macro pin include,
 because at ngspice's default a dc run would not fit the CI budget. They run the wake-up itself at
-1e-3 and the wakeup deck runs at 1e-3 throughout (see the last two sections). We checked that this tolerance
+1e-3, the wakeup deck runs its two wake-ups at 1e-3, and the dc deck runs each comparator decision
+at 1e-3 and trtol 1 and the rest of each clock at trtol 7 (see the later sections). We checked that this tolerance
 moves neither the bitstream's mean nor the first integrator's gain and offset by an amount that
 matters. `make reltol-check` repeats the dc bench at reltol 1e-4 from the very decks that the
 sign-off command writes at 3e-3, at tt and ss_cold on -0.5 and +0.5 FS, and compares them
@@ -292,12 +293,88 @@ from the first drawing, whose pairs were unlike (see the design failures). On th
 drawing it reads a few 1e-6 FS, so the offset of the offset row is the mismatch's.
 
 
+## Comparator decisions and trtol
+
+ngspice lowers trtol, the factor on the truncation error that sets the time step, from 7 to 1 in
+any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), unless `set xtrtol`
+says otherwise; the whole-modulator decks hold the co-simulated sequencer and its bridges, so all
+of them ran at trtol 1. A short dc deck at tt (60 clocks, 0.5 FS, one core) wrote 13853 accepted
+and 4593 rejected time points at trtol 1, and 6091 and 703 at 7, in 41 s against 92 s.
+
+Whether a setting keeps the bitstream the comparator's own was counted in copies of the dc deck
+that also wrote the summer's output, CMPCLK and D: a decision is wrong where D, a quarter clock
+after CMPCLK's rise, is not the sign of the summer's output 1 ns before it (the script, like the
+row below, judges the decisions behind the sinc2 window, here the 266 decisions after READY). Runs by hand at tt on 0.5 FS, from the deck of
+the CI run of 945029f with only its control block changed, four to ten at a time on the 8-core
+machine, so the CPU seconds compare only roughly; "window" means the control block stops the run
+on either side of each CLK fall and sets the window's tolerances inside it:
+
+| From two clocks after READY | Wrong decisions | Sinc2 mean | CPU s |
+|---|---|---|---|
+| 3e-3, trtol 1 (the CI deck) | 55, up to 65 mV | 0.501211 | 435 |
+| 3e-3, trtol 7 | 43, up to 243 mV | 0.503270 | 195 |
+| 1e-3, trtol 7 | 60, up to 273 mV | 0.501696 | 313 |
+| 1e-4, trtol 7 (1e-4 in the wake-up too) | 0 | 0.500969 | 756 |
+| Gear, 3e-3, trtol 1 | 0 | 0.501090 | 693 |
+| 3e-3 and trtol 7, window -12 to +25 ns at 1e-3, trtol 1 | 0 | 0.500848 | 474 |
+| the same, window at 3e-3, trtol 1 | 9, up to 36 mV | 0.501332 | 302 |
+| the same, window at 1e-3, trtol 3 | 10, up to 36 mV, one under 1 mV | 0.501090 | 358 |
+| 3e-3 and trtol 7 inside and outside the window (the stops alone) | 45, up to 186 mV | 0.504239 | 183 |
+| window -0.5 to +6 ns at 1e-3, trtol 1 | 2, both under 0.3 mV | 0.501211 | 350 |
+| window -0.5 to +10 ns at 1e-3, trtol 1 | 0 | 0.500969 | 390 |
+| window -0.5 to +15 ns at 1e-3, trtol 1 | 1, at 0.2 mV | 0.500969 | 453 |
+| window +1.5 to +7 ns | 0 | 0.500848 | 269 |
+| window +1 to +14 ns (the deck now) | 0 | 0.500848 | 455 |
+
+In 100-clock copies (70 decisions), 1e-3 at trtol 1 and 3e-4 at trtol 1 made none, 3e-4 at trtol 7
+made 7. A latch that regenerates needs steps shorter than its regeneration time while it
+resolves; the trapezoidal rule on a longer step turns the difference over, and with the latch
+nodes' common-mode fall filling the error estimate, loose tolerances allow such steps. The stops
+themselves cost nothing (183 s against 195 s).
+
+The window must hold every decision at every corner. CMPCLK rises 1.35 to 2.27 ns after CLK's fall
+and D follows 2.1 to 4.1 ns after CMPCLK (ff_hot to ss_cold, runs with the window to 14 ns). With
+the window from +1.5 to +9 ns, tt and ff_hot made no wrong decision at either input, but ss_cold
+on 0.5 FS made 3 (30.8, 8.8 and 0.97 mV; two at 1 mV or more), in each of which D turned over about 15 ns after CLK's
+fall, after the window had closed. From +1 to +14 ns none of tt, ss_cold (both inputs) and ff_hot
+on 0.5 FS made one; the other five points of the dc bench were run by `signoff sim` before CI, and
+CI runs all nine with the row dc_decisions (at most 0 decisions against a summer output of 1 mV or
+more). The sinc2 means of the window runs lie within two steps of 1.21e-4 FS of the run at 1e-4
+(0.500969), where the CI deck's 0.501211 lies too; the fit's offset was not recomputed.
+
+On an idle core, side by side, the CI deck took 427 s and the deck with the window 412 s: the
+window buys a bitstream that is the comparator's, not CPU time. A narrower window would save up
+to a third, but the run at ss_cold shows that D can still be turned over after the latch has
+resolved.
+
+The same lever fails in the other two decks, both kept at trtol 1. In the psrr deck (tt, sample 1,
+the fit window changed, decision taken from the summer's sign as always):
+
+| Fit window | psrr_db | floor_db | offset (FS) | Residual rms | CPU s |
+|---|---|---|---|---|---|
+| 3e-3, trtol 1 (the CI deck) | 84.34 | 94.96 | 2.2710e-3 | 7.2e-6 | 340 |
+| 3e-3, trtol 7 | 67.29 | 54.58 | 2.2180e-3 | 7.5e-4 | 145 |
+| 3e-3, trtol 3 | 73.23 | 77.10 | 2.2247e-3 | 5.3e-5 | 248 |
+| 3e-3, trtol 2 | 80.01 | 76.65 | 2.2411e-3 | 5.9e-5 | 297 |
+| 1e-3, trtol 7 | 82.74 | 83.90 | 2.2696e-3 | 2.6e-5 | 285 |
+| 6e-3, trtol 1 | 73.81 | 72.10 | 2.1908e-3 | 1.0e-4 | 296 |
+| 1e-2, trtol 1 | 94.99 | 74.79 | 2.2119e-3 | 7.3e-5 | 264 |
+| Gear, 3e-3, trtol 1 | 86.95 | 99.18 | 2.2771e-3 | 4.4e-6 | 585 |
+| Gear, 3e-3, trtol 7 | 76.13 | 84.29 | 2.2673e-3 | 1.9e-5 | 293 |
+
+At ss_cold trtol 7 gave 67.76 and 54.05 dB in 149 s against 76.92 and 87.13 dB in 344 s. The
+sinc2 mean was the same to the last digit in every row, since the decision is the summer's sign,
+but the fit reads the increments of x1, and every looser setting raises their noise until the
+floor meets the limit of 60 dB or the rejection moves by more than 10 dB. In the wakeup deck,
+trtol 7 between the wake-ups (with 3e-3 there) left the routed cells' READY low after the second
+release, so that run gave no figures.
+
 ## Towards the CI budget
 
 The CI run of 945029f took 273 CPU minutes, over the 200 that CI may take. Two levers were tried
 by hand on copies of that run's own decks at tt, run with ngspice under /usr/bin/time four at a
-time (each pair side by side) on the otherwise idle 8-core machine. Neither is in the decks yet,
-because CI has not been run with it.
+time (each pair side by side) on the otherwise idle 8-core machine. The first is now in the
+wakeup deck.
 
 | Deck | Change | CPU seconds, as written | CPU seconds, changed | Figures, as written | Figures, changed |
 |---|---|---|---|---|---|
@@ -310,4 +387,6 @@ deck, about 15 CPU minutes of CI, while the common mode at READY moves by 3.7 mV
 a switching step does (see the KLU section). The longer step limit saves 4 % and moves the sinc2
 mean by four steps, so it is not worth keeping. Together with the machine's speed on the day (the
 dc deck of e42e372 took 423 s against 300 to 339 s in its own CI run), the first lever would bring
-the run to about 258 CPU minutes, still over the budget.
+the run to about 258 CPU minutes, still over the budget. The levers on trtol in the section before
+this one save nothing that the figures allow: in the dc deck the decisions must be held at 1e-3,
+and the psrr deck's fit and the wakeup deck's cells need trtol 1 throughout.
