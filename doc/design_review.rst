@@ -280,8 +280,8 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        summer's output at each CMPCLK edge. The fit starts after READY (``fit_start_clocks``,
        4.5 clocks). The 7.5 dB path is traced in the design failures, and the offsets of the
        dc and psrr decks with mismatch off are reconciled in the whole-modulator tolerance note.
-     - Rows ``psrr``, ``psrr_floor`` and ``offset`` at every corner over 4 samples. In the CI run of 945029f (extracted) the
-       worst of the samples read 84.3, 72.2 and 85.5 dB at tt, ss_cold and ff_hot, the floor
+     - Rows ``psrr``, ``psrr_floor`` and ``offset`` at every corner over 4 samples. In the CI runs of 945029f and 758ca9c
+       (extracted, the same figures) the worst of the samples read 84.3, 72.2 and 85.5 dB at tt, ss_cold and ff_hot, the floor
        93.1, 83.6 and 89.3 dB, and the offset 0.0048, 0.0048 and 0.0049 FS. With mismatch off
        (``signoff sim`` with ``--samples 0``) the deck reads 88.0 dB at tt and 73.5 dB at ss_cold,
        with offsets of 2.0e-4 and 1.9e-4 FS beside the dc fit's 9.5e-6 and 3.8e-6 FS; the
@@ -336,6 +336,7 @@ pumped VCM. Figures marked extracted come from the drawn first integrator.
        loop settles it at the sinks' own control voltage (see the design failures).
      - Rows ``precharge_vcm`` (VCM within 5 mV of 0.9 V at PRE's release) and
        ``precharge_output_cm`` (output common mode within 30 mV one clock after it) at every
-       corner. In the CI run (extracted) VCM stood 1.60,
-       1.09 and 1.89 mV from 0.9 V at PRE's release and the output common mode 8.6, 6.4 and
-       10.9 mV one clock after it, at tt, ss_cold and ff_hot, and 6.0, 4.2 and 4.3 mV at READY.
+       corner. In the CI run of 758ca9c (extracted) VCM
+       stood 1.60, 1.09 and 1.89 mV from 0.9 V at PRE's release and the output common mode 9.1,
+       6.4 and 10.9 mV one clock after it, at tt, ss_cold and ff_hot, and 2.3, 4.5 and 2.6 mV at
+       READY.

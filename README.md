@@ -51,7 +51,7 @@ clocks, RST after 24 and raises READY after 28 (30 clocks, 11.7 us).
 
 ## Results
 
-From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone of 945029f on
+From the whole `signoff run signoff/dsm.toml` that `.ci/run` made on a clean clone of 758ca9c on
 2026-12-24 (the CI run). Figures marked extracted come from benches that simulate the drawn first
 integrator's extraction (capacitance only), model figures from the real-number model with the
 parameters of that corner's block runs, and the rest from the schematic. Corners: tt (1.8 V,
@@ -60,7 +60,7 @@ Where a row has several runs at a corner (DC inputs, mismatch samples) the worst
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.0012 | 0.00097 | 0.0016 | extracted |
+| sinc2 mean minus DC input, -0.5, 0, +0.5 FS (dc_mean, dc_mean_typical) | at most 0.02 FS | 0.00085 | 0.00073 | 0.0011 | extracted |
 | OTA1 unity-gain frequency with its integrator load (ota1_ugf) | at least 20 MHz | 26.70 | 30.41 | 25.13 | extracted |
 | OTA1 differential phase margin (ota1_pm) | at least 60 deg | 90.1 | 98.8 | 85.4 | extracted |
 | OTA1 common-mode phase margin (ota1_cm_pm) | at least 45 deg | 86.5 | 84.3 | 86.6 | extracted |
@@ -68,12 +68,12 @@ Where a row has several runs at a corner (DC inputs, mismatch samples) the worst
 | OTA2 common-mode phase margin (ota2_cm_pm) | at least 45 deg | 74.1 | 72.2 | 74.0 | schematic |
 | integrator 1 supply rejection at 10 kHz, worst of 4 mismatch samples (psrr) | at least 50 dB | 84.3 | 72.2 | 85.5 | extracted |
 | power-down release to READY (wakeup_time) | at most 15 us | 11.72 | 11.72 | 11.72 | extracted |
-| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 6.0 | 4.2 | 4.3 | extracted |
+| output common mode at READY, from 0.9 V (wakeup_cm) | at most 30 mV | 2.3 | 4.5 | 2.6 | extracted |
 | supply current in power-down, sequencer cells included (pd_current) | at most 5 uA | 0.040 | 0.070 | 0.222 | extracted |
-| active power at 1.8 V, 27 C, sequencer cells included (active_power) | at most 500 uW | 362.7 | | | extracted |
+| active power at 1.8 V, 27 C, sequencer cells included (active_power) | at most 500 uW | 362.8 | | | extracted |
 | SNDR in 10 kHz, -6 dBFS tone at 2.62 kHz (sndr) | at least 80 dB | 82.1 | 81.7 | 81.8 | model |
 | SNDR at typical, stretch (sndr_stretch, gates nothing) | at least 86 dB | 82.1 (unmet) | | | model |
-| sinc2 mean, model minus transistors, -0.5 and +0.5 FS (model_agreement) | at most 0.01 FS | 0.0013 | 0.0011 | 0.0017 | model and extracted |
+| sinc2 mean, model minus transistors, -0.5 and +0.5 FS (model_agreement) | at most 0.01 FS | 0.00097 | 0.00085 | 0.0012 | model and extracted |
 | failed checks of the sequencer's self-checking bench (sequencer_bench) | 0 | 0 | | | RTL |
 | sequencer outputs unknown after reset (sequencer_reset) | 0 | 0 | | | RTL |
 | routing and antenna violations of the sequencer in the stock flow (flow_violations) | 0 | 0 | | | routed |
@@ -95,11 +95,12 @@ Rows of the project's own, from the same run:
 | psrr fit's own floor, worst of 4 samples (psrr_floor) | at least 60 dB | 93.1 | 83.6 | 89.3 | extracted |
 | input-referred offset, worst of 4 samples (offset) | at most 0.02 FS | 0.0048 | 0.0048 | 0.0049 | extracted |
 | sinc2 mean minus input in the psrr bench, worst of 4 samples (dc_mean_mismatch) | at most 0.02 FS | 0.0050 | 0.0050 | 0.0049 | extracted |
-| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 1.3 | 1.9 | 3.6 | extracted |
-| VCM at READY (wakeup_vcm) | at most 5 mV | 0.98 | 0.74 | 1.09 | extracted |
+| dc bench decisions against a summer output of 1 mV or more, 3 inputs (dc_decisions) | 0 | 0 | 0 | 0 | extracted |
+| OTA input common mode at READY, from VCMI (wakeup_input_cm) | at most 50 mV | 2.6 | 1.9 | 5.2 | extracted |
+| VCM at READY (wakeup_vcm) | at most 5 mV | 1.11 | 0.73 | 1.11 | extracted |
 | VCM at PRE's release, from 0.9 V (precharge_vcm) | at most 5 mV | 1.60 | 1.09 | 1.89 | extracted |
-| output common mode one clock after PRE's release, from 0.9 V (precharge_output_cm) | at most 30 mV | 8.6 | 6.4 | 10.9 | extracted |
-| current from VREFP in power-down (pd_reference_current) | at most 0.1 uA | 5.0e-7 | 8.4e-7 | 8.4e-5 | extracted |
+| output common mode one clock after PRE's release, from 0.9 V (precharge_output_cm) | at most 30 mV | 9.1 | 6.4 | 10.9 | extracted |
+| current from VREFP in power-down (pd_reference_current) | at most 0.1 uA | 5.0e-7 | 8.5e-7 | 8.3e-5 | extracted |
 | OTA1 and OTA2 loop crossing against the feedback factor (ota1_crossing_error, ota2_crossing_error) | at most 0.05 | OTA1 0.021, OTA2 0.033 | OTA1 0.044, OTA2 0.011 | OTA1 0.024, OTA2 0.039 | OTA1 extracted |
 | tail VSD minus VDSAT, VCMI as biased and 50 mV high (ota1_tail_headroom, ota2_tail_headroom) | at least 50 mV | | OTA1 376, OTA2 489 | | schematic |
 | Cs1 switch on-resistance, 0.3 to 1.4 V (switch_ron_cs1) | at most 2700 Ohm | | 2353 (-40 C), 1176 (105 C) | | schematic |
@@ -116,7 +117,7 @@ Rows of the project's own, from the same run:
 | latch split to the start of PH1D's fall, +/-1 mV changing sign every clock (comparator_deadline) | at least 1 ns | 2.07 | 3.21 | 1.74 | schematic |
 | wrong decisions in the same run (comparator_deadline_errors) | 0 | 0 | 0 | 0 | schematic |
 | a short PD pulse restarts the wake-up count (sequencer_restart) | 1 | 1 | 1 | 1 | co-simulated |
-| READY of the routed cells on VDD against the co-simulated copy (sequencer_cells_ready) | at most 20 ns | 0.15 | 0.51 | 0.05 | kit cells |
+| READY of the routed cells on VDD against the co-simulated copy (sequencer_cells_ready) | at most 20 ns | 0.007 | 0.58 | 0.22 | kit cells |
 
 The comparator offset, the psrr floor, the offset and the dc_mean_mismatch rows are judged at every
 corner over the same four mismatch samples.
@@ -187,41 +188,40 @@ that are not mended, and the CI time over its budget.
 ## CPU time
 
 Each ngspice run uses one thread. The table gives the wall-clock seconds of each run in the CI
-run of 945029f on a clean clone, where the sign-off command ran four simulations at a time
-(`SIGNOFF_JOBS` defaults to the number of cores, at most four) on an 8-core machine with nothing
-else running, and so also their CPU seconds, because every run had a core of its own. A command
-bench counts everything it runs: agreement holds its block runs, the dc deck and the model, and
-model its block runs and the model.
+run of 758ca9c on a clean clone, where the sign-off command ran four simulations at a time
+(`SIGNOFF_JOBS` defaults to the number of cores, at most four) on an 8-core machine, and so also
+their CPU seconds, because every run had a core of its own. For its first 15 minutes two wakeup
+runs by hand ran beside it, still leaving a core for each. A command bench counts everything it
+runs: agreement holds its block runs, the dc deck and the model, and model its block runs and the
+model (for these two the table gives the span of each run's folder).
 
 | Bench | Runs | Clocks a run | Seconds a run | Minutes in all |
 |---|---|---|---|---|
-| psrr | 12 (4 samples at 3 corners) | 300 | 380 to 467 | 86.1 |
-| dc | 9 (3 inputs at 3 corners) | 296 | 433 to 505 | 68.6 |
-| wakeup | 3, with the sequencer's routed cells | 172 | 980 to 1046 | 50.7 |
-| agreement | 6 (2 inputs at 3 corners) | 296 | 465 to 558 | 50.3 |
-| clkgen | 3 | | 38 to 53 | 2.3 |
-| comparator | 15 (3 corners, and 4 samples at each) | | 5 to 10 | 1.8 |
-| model | 3 | | 29 to 33 | 1.5 |
-| summer_kick | 3 | | 26 to 34 | 1.5 |
-| sequencer_cosim | 3 | | 15 to 18 | 0.8 |
+| psrr | 12 (4 samples at 3 corners) | 300 | 397 to 479 | 88.1 |
+| dc | 9 (3 inputs at 3 corners) | 296 | 378 to 492 | 63.2 |
+| agreement | 6 (2 inputs at 3 corners) | 296 | 431 to 548 | 49.6 |
+| wakeup | 3, with the sequencer's routed cells | 172 | 807 to 856 | 41.7 |
+| comparator | 15 (3 corners, and 4 samples at each) | | 6 to 11 | 2.2 |
+| clkgen | 3 | | 35 to 41 | 1.9 |
+| summer_kick | 3 | | 26 to 33 | 1.4 |
+| model | 3 | | 24 to 30 | 1.3 |
+| sequencer_cosim | 3 | | 17 to 20 | 0.9 |
 | ota1_loop, ota2_loop, ota1_noise, ota_headroom, switch | 11 | | under 3 | 0.2 |
 | sequencer, flow (reports of `make flow`) | 2 | | under 1 | 0.0 |
 
-The whole `.ci/run` took 16261 s of user time and 145 s of system time for the run and all its
-children (273 CPU minutes) and 75.6 minutes of wall clock. That is over the 200 CPU minutes that
+The whole `.ci/run` took 15381 s of user time and 149 s of system time for the run and all its
+children (259 CPU minutes) and 71.0 minutes of wall clock. That is over the 200 CPU minutes that
 CI may take, and the overrun is listed in `signoff/pending` (ci_cpu_budget). Next to the benches,
-the build with the sequencer's flow, the unit tests and the five planted faults (134 s for the four
+the build with the sequencer's flow, the unit tests and the five planted faults (112 s for the four
 of the modulator) take a few minutes.
 
-Two things raised the time since the CI run of e42e372 (163 CPU minutes). The psrr deck is now the
-whole modulator with both integrators and the co-simulated sequencer, 300 clocks at reltol 1e-3
-through the wake-up, and the wakeup deck runs at 1e-3 throughout, because the routed sequencer
-cells count wrong at 3e-3 once the phases stop through PRE (see the design failures). The
-machine was also slower on the day: the dc deck of e42e372, rerun by `signoff sim` at tt on
-+0.5 FS beside this CI run, took 423 s where its own CI run took 300 to 339 s a run, so the same
-work cost about 1.3 times as much. The earlier psrr deck, with the comparator's latch in its
-loop, took 1311 to 1624 s a run; the design failures and the whole-modulator tolerance note tell
-why it changed.
+Against the CI run of 945029f (273 CPU minutes), the wakeup deck runs at 3e-3 between its two
+wake-ups (51 to 42 minutes), and the dc deck, which agreement repeats, holds each comparator
+decision at 1e-3 and trtol 1 and runs the rest of each clock at trtol 7, which makes its
+bitstream the comparator's own at about the same cost. The psrr deck, a third of the whole, keeps
+trtol 1 and 3e-3 over its fit window, because every looser setting tried took the fit's floor
+to 84 dB or less (whole-modulator tolerance note). Timed side by side at tt on 0.5 FS with
+nothing else running, the dc deck of the earlier CI run took 427 s and that of 758ca9c 412 s.
 
 ## Sources
 

@@ -43,7 +43,7 @@ the reference, VREFP - VREFN = 0.5 V differential peak.
 
 ## Electrical characteristics
 
-Figures come from the whole sign-off run that CI made on a clean clone of 945029f (the CI run),
+Figures come from the whole sign-off run that CI made on a clean clone of 758ca9c (the CI run),
 at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Min and max are the extremes over
 the corners (and over four fixed-seed mismatch samples where a row says so), typ is tt. The view
@@ -55,10 +55,10 @@ block runs, transistors with the drawn and extracted first integrator, or the sc
 | SNDR | -6 dBFS tone at 2.62 kHz, 10 kHz band, 65536 clocks | 81.7 | 82.1 | 82.1 | dB | model |
 | Peak SNDR | 10 kHz band, levels from -80 to 0 dBFS | 82.4 | 82.4 | 83.1 | dB | model, `make sweep` of 8100dc2 |
 | Input level where the loop overloads | SNDR more than 6 dB under the best below it | | -1 | | dBFS | model, `make sweep` |
-| Sinc2 mean minus DC input | -0.5, 0 and +0.5 FS, mismatch off | | 0.0012 | 0.0016 | FS | extracted |
+| Sinc2 mean minus DC input | -0.5, 0 and +0.5 FS, mismatch off | | 0.00085 | 0.0011 | FS | extracted |
 | Sinc2 mean minus input under mismatch | 0.1 FS with 50 mV of supply ripple, 4 mismatch samples | 0.0014 | 0.0050 | 0.0050 | FS | extracted |
 | Input-referred offset | 4 mismatch samples | 0.0013 | 0.0048 | 0.0049 | FS | extracted |
-| Model minus transistors, sinc2 mean | -0.5 and +0.5 FS | 0.0008 | 0.0013 | 0.0017 | FS | model and extracted |
+| Model minus transistors, sinc2 mean | -0.5 and +0.5 FS | 0.00024 | 0.00097 | 0.0012 | FS | model and extracted |
 | Supply rejection of integrator 1 | 10 kHz, 50 mV ripple, whole modulator, 4 mismatch samples | 72.2 | 84.3 | 91.6 | dB | extracted |
 | OTA1 unity-gain frequency | with its integrator load | 25.1 | 26.7 | 30.4 | MHz | extracted |
 | OTA1 phase margin, differential and common mode | integration phase | 84.3 | 86.5 | 98.8 | deg | extracted |
@@ -68,11 +68,11 @@ block runs, transistors with the drawn and extracted first integrator, or the sc
 | OTA1 differential output swing | gain down to a tenth | 0.78 | 0.88 | 0.92 | V | schematic, model bench |
 | Comparator offset | 4 mismatch samples | 1.0 | 4.6 | 5.8 | mV | schematic |
 | Comparator decision time | 1 mV input | 2.5 | 3.1 | 4.3 | ns | schematic |
-| Active power | 2.56 MHz, sequencer cells included | 314.4 | 362.7 | 411.8 | uW | extracted |
+| Active power | 2.56 MHz, sequencer cells included | 314.4 | 362.8 | 412.4 | uW | extracted |
 | Supply current in power-down | sequencer cells included | 0.040 | 0.040 | 0.222 | uA | extracted |
-| Current from VREFP in power-down | | | 5.0e-7 | 8.4e-5 | uA | extracted |
+| Current from VREFP in power-down | | | 5.0e-7 | 8.3e-5 | uA | extracted |
 | Wake-up time, PD release to READY | release just after a CLK edge | 11.72 | 11.72 | 11.72 | us | extracted, sequencer co-simulated |
-| Output common mode at READY, from 0.9 V | | 4.2 | 6.0 | 6.0 | mV | extracted |
+| Output common mode at READY, from 0.9 V | | 2.3 | 2.3 | 4.5 | mV | extracted |
 
 The specification holds active power to 500 uW at 1.8 V and 27 C, which the typical column
 shows. The supply currents count the macro, the sequencer's routed cells and the output branch
@@ -125,8 +125,8 @@ During the hold the shorted outputs sit where the common-mode loop holds the con
 0.9 V in the plot, and C2 holds their distance from VCM, so they come to 0.9 V as soon as PRE is
 released. Because nothing switches during the hold, VCM is within 1.9 mV of 0.9 V when PRE is
 released, and one clock later the output common mode of both integrators is within 10.9 mV of
-0.9 V at every corner. At READY they are within 1.1 mV (VCM) and 6.0 mV (outputs). The figures
-come from the CI run of 945029f with the extracted first integrator.
+0.9 V at every corner. At READY they are within 1.1 mV (VCM) and 4.5 mV (outputs). The figures
+come from the CI run of 758ca9c with the extracted first integrator.
 
 ## Noise
 

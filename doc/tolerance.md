@@ -337,9 +337,10 @@ and D follows 2.1 to 4.1 ns after CMPCLK (ff_hot to ss_cold, runs with the windo
 the window from +1.5 to +9 ns, tt and ff_hot made no wrong decision at either input, but ss_cold
 on 0.5 FS made 3 (30.8, 8.8 and 0.97 mV; two at 1 mV or more), in each of which D turned over about 15 ns after CLK's
 fall, after the window had closed. From +1 to +14 ns none of tt, ss_cold (both inputs) and ff_hot
-on 0.5 FS made one; the other five points of the dc bench were run by `signoff sim` before CI, and
-CI runs all nine with the row dc_decisions (at most 0 decisions against a summer output of 1 mV or
-more). The sinc2 means of the window runs lie within two steps of 1.21e-4 FS of the run at 1e-4
+on 0.5 FS made one; the other five points of the dc bench, run by `signoff sim` before CI, made
+none either, and in the CI run of 758ca9c the row dc_decisions (at most 0 decisions against a
+summer output of 1 mV or more) read 0 at all nine points, with 0 to 24 decisions a run on outputs
+under 1 mV, most of them on 0 FS. The sinc2 means of the window runs lie within two steps of 1.21e-4 FS of the run at 1e-4
 (0.500969), where the CI deck's 0.501211 lies too; the fit's offset was not recomputed.
 
 On an idle core, side by side, the CI deck took 427 s and the deck with the window 412 s: the
@@ -382,7 +383,16 @@ wakeup deck.
 | dc, +0.5 FS | 40 ns step limit in place of 10 ns | 415 | 399 | sinc2 mean 0.501211 | 0.500727 |
 
 The wakeup deck keeps 1e-3 where the phases are stopped, which is where the routed cells counted
-wrong, and the cells' READY stays within 0.01 ns of the co-simulated one. It saves 30 % of the
+wrong, and the cells' READY stays within 0.01 ns of the co-simulated one. Before it went into the
+deck, the same change was run by hand at the other two corners on that CI run's decks, against
+that run's own figures:
+
+| Corner | CPU s, changed | cells_ready_error (ns) | cm_error (mV) | input_cm_error (mV) | cm_after_pre (mV) | active (uW) |
+|---|---|---|---|---|---|---|
+| ss_cold, as written | | 0.506 | 4.22 | 1.95 | 6.38 | 314.43 |
+| ss_cold, changed | 741 | 0.585 | 4.53 | 1.94 | 6.36 | 314.44 |
+| ff_hot, as written | | 0.051 | 4.26 | 3.59 | 10.85 | 411.83 |
+| ff_hot, changed | 710 | 0.219 | 2.57 | 5.21 | 10.87 | 412.41 | It saves 30 % of the
 deck, about 15 CPU minutes of CI, while the common mode at READY moves by 3.7 mV, as an event on
 a switching step does (see the KLU section). The longer step limit saves 4 % and moves the sinc2
 mean by four steps, so it is not worth keeping. Together with the machine's speed on the day (the
@@ -390,3 +400,7 @@ dc deck of e42e372 took 423 s against 300 to 339 s in its own CI run), the first
 the run to about 258 CPU minutes, still over the budget. The levers on trtol in the section before
 this one save nothing that the figures allow: in the dc deck the decisions must be held at 1e-3,
 and the psrr deck's fit and the wakeup deck's cells need trtol 1 throughout.
+
+The CI run of 758ca9c, with the wakeup lever and the dc deck's decision window, took 259 CPU
+minutes (psrr 88.1, dc 63.2, agreement 49.6, wakeup 41.7), still over the budget, which stays
+listed as pending.
