@@ -330,7 +330,9 @@ In 100-clock copies (70 decisions), 1e-3 at trtol 1 and 3e-4 at trtol 1 made non
 made 7. A latch that regenerates needs steps shorter than its regeneration time while it
 resolves; the trapezoidal rule on a longer step turns the difference over, and with the latch
 nodes' common-mode fall filling the error estimate, loose tolerances allow such steps. The stops
-themselves cost nothing (183 s against 195 s).
+themselves cost nothing (183 s against 195 s). On the waves of the CI deck's run, the dc bench's
+own measure counts 54 wrong decisions in the sinc2 window, so the row dc_decisions below fails
+on that deck.
 
 The window must hold every decision at every corner. CMPCLK rises 1.35 to 2.27 ns after CLK's fall
 and D follows 2.1 to 4.1 ns after CMPCLK (ff_hot to ss_cold, runs with the window to 14 ns). With
